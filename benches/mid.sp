@@ -1,0 +1,59 @@
+ovars_core error at code 128, one mismatch sample
+.include $ROOT/circuits/ovars_row_select.spice
+.include $ROOT/circuits/ovars_col_select.spice
+.include $ROOT/circuits/ovars_core.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* SUPPLIES AND REFERENCES
+Vdda vdda 0 {vdd}
+Vddl vddl 0 {vddl}
+Vrefp vrefp_src 0 1.3
+Rrefp vrefp_src vrefp 10
+Vrefn vrefn_src 0 0.3
+Rrefn vrefn_src vrefn 10
+
+* CODE 128 FROM TIE CELLS
+XHIROW row8 vddl 0 sg13g2_tiehi
+XHICOL col0 vddl 0 sg13g2_tiehi
+XLOROW0 row0 vddl 0 sg13g2_tielo
+XLOROW1 row1 vddl 0 sg13g2_tielo
+XLOROW2 row2 vddl 0 sg13g2_tielo
+XLOROW3 row3 vddl 0 sg13g2_tielo
+XLOROW4 row4 vddl 0 sg13g2_tielo
+XLOROW5 row5 vddl 0 sg13g2_tielo
+XLOROW6 row6 vddl 0 sg13g2_tielo
+XLOROW7 row7 vddl 0 sg13g2_tielo
+XLOROW9 row9 vddl 0 sg13g2_tielo
+XLOROW10 row10 vddl 0 sg13g2_tielo
+XLOROW11 row11 vddl 0 sg13g2_tielo
+XLOROW12 row12 vddl 0 sg13g2_tielo
+XLOROW13 row13 vddl 0 sg13g2_tielo
+XLOROW14 row14 vddl 0 sg13g2_tielo
+XLOROW15 row15 vddl 0 sg13g2_tielo
+XLOCOL1 col1 vddl 0 sg13g2_tielo
+XLOCOL2 col2 vddl 0 sg13g2_tielo
+XLOCOL3 col3 vddl 0 sg13g2_tielo
+XLOCOL4 col4 vddl 0 sg13g2_tielo
+XLOCOL5 col5 vddl 0 sg13g2_tielo
+XLOCOL6 col6 vddl 0 sg13g2_tielo
+XLOCOL7 col7 vddl 0 sg13g2_tielo
+XLOCOL8 col8 vddl 0 sg13g2_tielo
+XLOCOL9 col9 vddl 0 sg13g2_tielo
+XLOCOL10 col10 vddl 0 sg13g2_tielo
+XLOCOL11 col11 vddl 0 sg13g2_tielo
+XLOCOL12 col12 vddl 0 sg13g2_tielo
+XLOCOL13 col13 vddl 0 sg13g2_tielo
+XLOCOL14 col14 vddl 0 sg13g2_tielo
+XLOCOL15 col15 vddl 0 sg13g2_tielo
+
+Xdut row0 row1 row2 row3 row4 row5 row6 row7 row8 row9 row10 row11 row12 row13 row14 row15 col0 col1 col2 col3 col4 col5 col6 col7 col8 col9 col10 col11 col12 col13 col14 col15 vrefp vrefn out vddl vdda 0 ovars_core
+Cload out 0 2p
+
+.control
+set num_threads=1
+op
+* ideal tap 128 of the bench references is 0.8 V, and the LSB is 1 V / 256
+let error_lsb = (v(out) - 0.8) * 256
+echo "error_lsb = $&error_lsb"
+.endc
+.end

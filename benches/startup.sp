@@ -1,0 +1,57 @@
+ovars_bias start-up from a 1 us supply ramp
+
+* SUPPLY RAMP
+vramp ramp 0 dc {vdd} pwl(0 0 1u {vdd})
+rsource ramp vdda 1
+vbiassupply vdda vdda_bias 0
+
+xbias vbp vdda_bias 0 ovars_bias
+
+* BUFFER LOAD
+* The buffer follows a 0.8 V input, with its own supply on the same ramp.
+vin in_src 0 dc 0.8
+rin in_src in 8k
+xbuf in out out vbp vdda 0 ovars_buffer
+cload out 0 2p
+
+* MEASURING UNIT
+* The 1.5 V drain source ramps with vdda for the same reason.
+xmeasure drain vbp vdda vdda sg13_hv_pmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+vammeter drain sink 0
+vsink sink 0 dc 1.5 pwl(0 0 1u 1.5)
+
+.control
+set num_threads=1
+
+* RUNNING STATE AT FULL SUPPLY
+op
+let final = i(vammeter)
+if final < 1u
+  echo "ERROR: operating point has no bias current, the running state was not found"
+  quit 1
+end
+
+* RAMP
+tran 2n 3u
+let current_at_3us = -1
+meas tran current_at_3us find i(vammeter) at=3u
+if current_at_3us < 0
+  echo "ERROR: no bias current at 3 us"
+  quit 1
+end
+
+* FIGURES
+setplot op1
+let error = abs(tran1.current_at_3us - final) / final * 100
+let final_ua = final * 1e6
+let supply_ua = i(vbiassupply) * 1e6
+let injector_na = @n.xbias.xms3.nsg13_hv_nmos[ids] * 1e9
+let sense_na = @n.xbias.xms1.nsg13_hv_pmos[ids] * 1e9
+echo "bias_error_pct = $&error"
+echo "bias_current_ua = $&final_ua"
+echo "startup_current_na = $&injector_na"
+echo "startup_sense_na = $&sense_na"
+echo "bias_supply_ua = $&supply_ua"
+.endc
+
+.end
