@@ -7,7 +7,9 @@ ovars_core output noise at code 128, 1 Hz to 1 MHz
 * SUPPLIES AND REFERENCES
 Vdda vdda 0 {vdd}
 Vddl vddl 0 {vddl}
-Vrefp vrefp_src 0 1.3
+* ngspice's .noise stops with a misleading convergence error when its input source has no
+* AC value, so Vrefp carries ac 1. The output noise does not depend on it.
+Vrefp vrefp_src 0 1.3 ac 1
 Rrefp vrefp_src vrefp 10
 Vrefn vrefn_src 0 0.3
 Rrefn vrefn_src vrefn 10

@@ -55,8 +55,8 @@ foreach kind r c
     meas tran selb_a find v(xdut.xcore.{$kind}sel_b{$line}) at=1.9u
     meas tran sel_b find v(xdut.xcore.{$kind}sel{$line}) at=3.9u
     meas tran selb_b find v(xdut.xcore.{$kind}sel_b{$line}) at=3.9u
-    let closed_unpowered = closed_unpowered + ((sel_a > vdda_a / 2) & (selb_a < vdda_a / 2))
-    let closed_reset = closed_reset + ((sel_b > vdda_b / 2) & (selb_b < vdda_b / 2))
+    let closed_unpowered = closed_unpowered + ((sel_a gt vdda_a / 2) and (selb_a lt vdda_a / 2))
+    let closed_reset = closed_reset + ((sel_b gt vdda_b / 2) and (selb_b lt vdda_b / 2))
   end
 end
 echo "enables_closed_unpowered = $&closed_unpowered"

@@ -11,17 +11,18 @@ XPD_B lat_b in vss vss sg13_hv_nmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68
 XPD lat in_b vss vss sg13_hv_nmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * weak, so the close edge wins against it at the slow crossing
 XPU_B lat_b lat vdda vdda sg13_hv_pmos w=0.4u l=0.4u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+* wide enough that the resistor below sets the rise of lat
 XPU lat_r lat_b vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* The rise of lat is the close edge, and about 42 kOhm of rppd sets its delay against the
-* gate load of lat. A resistor spreads less over the corners than a starved PMOS would, and it
-* also limits the fight on the open edge, so the open edge stays fast.
+* The rise of lat is the close edge, and about 41 kOhm of rppd sets its delay against the
+* gate load of lat. A resistor spreads less over the corners than a starved PMOS would. It also
+* limits the fight on the open edge, which keeps that edge fast.
 XRDLY lat_r lat vss rppd w=0.5u l=80u b=0
 
 * WAKE WITH VDDL LOW
 * With vddl at 0 V both pull-downs are off. The capacitor drags lat_b up with vdda, so lat
-* stays low and the enable comes up open. The long keeper then holds lat low without any
-* path in either settled state.
+* stays low and the enable comes up open. The long keeper then holds lat low, and it carries
+* no current in either settled state.
 XCWAKE lat_b vdda cap_cmim w=3u l=3u
 XKEEP lat lat_b vss vss sg13_hv_nmos w=0.3u l=3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 

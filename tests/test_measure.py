@@ -193,3 +193,19 @@ def test_walk_command_reports_worst_code(tmp_path):
                         "--codes", ",".join(map(str, codes)))
     assert result.returncode == 0, result.stderr
     assert "error_max_lsb = 0.8000" in result.stdout
+
+
+def test_ramp_command_finds_injected_step(tmp_path):
+    volts = injected_ramp(100, 0.6)
+    time = np.arange(0, 50e-9 + 256 * 20e-9 + 1e-9, 0.5e-9)
+    slot = np.clip(((time - 50e-9) // 20e-9).astype(int), 0, 255)
+    out = volts[slot]
+    path = tmp_path / "ramp.dat"
+    with open(path, "w") as handle:
+        handle.write(" time v(out)\n")
+        for row in zip(time, out):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+    result = run_module("ovarsmeas.ramp", str(path), "--first-edge", "50n", "--period", "20n")
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["dnl_peak_lsb"]) == pytest.approx(1.6 / ((255 + 0.6) / 255) - 1.0, abs=1e-3)

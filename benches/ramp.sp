@@ -1,0 +1,52 @@
+ovars_dac full 256-code ramp at 10 MS/s
+.include $ROOT/circuits/ovars_logic.spice
+.include $ROOT/circuits/ovars_row_select.spice
+.include $ROOT/circuits/ovars_col_select.spice
+.include $ROOT/circuits/ovars_core.spice
+.include $ROOT/circuits/ovars_dac.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* SUPPLIES AND REFERENCES
+Vdda vdda 0 {vdd}
+Vddl vddl 0 {vddl}
+Vrefp vrefp_src 0 1.3
+Rrefp vrefp_src vrefp 10
+Vrefn vrefn_src 0 0.3
+Rrefn vrefn_src vrefn 10
+
+* CLOCK, RESET AND CODE
+* Code k is applied at k x 100 ns and taken at the edge 50 ns later, so each bit is a square
+* wave of twice the period of the bit below it.
+Vclk clk_src 0 PULSE(0 {vddl} 49.75n 0.5n 0.5n 49.5n 100n)
+Rclk clk_src clk 100
+Vrst rst_src 0 PWL(0 0 20n 0 20.5n {vddl})
+Rrst rst_src rst_n 100
+Vd0 d0_src 0 PULSE(0 {vddl} 100n 0.5n 0.5n 99.5n 200n)
+Vd1 d1_src 0 PULSE(0 {vddl} 200n 0.5n 0.5n 199.5n 400n)
+Vd2 d2_src 0 PULSE(0 {vddl} 400n 0.5n 0.5n 399.5n 800n)
+Vd3 d3_src 0 PULSE(0 {vddl} 800n 0.5n 0.5n 799.5n 1600n)
+Vd4 d4_src 0 PULSE(0 {vddl} 1600n 0.5n 0.5n 1599.5n 3200n)
+Vd5 d5_src 0 PULSE(0 {vddl} 3200n 0.5n 0.5n 3199.5n 6400n)
+Vd6 d6_src 0 PULSE(0 {vddl} 6400n 0.5n 0.5n 6399.5n 12800n)
+Vd7 d7_src 0 PULSE(0 {vddl} 12800n 0.5n 0.5n 12799.5n 25600n)
+Rd0 d0_src d0 100
+Rd1 d1_src d1 100
+Rd2 d2_src d2 100
+Rd3 d3_src d3 100
+Rd4 d4_src d4 100
+Rd5 d5_src d5 100
+Rd6 d6_src d6 100
+Rd7 d7_src d7 100
+
+Xdut clk rst_n d0 d1 d2 d3 d4 d5 d6 d7 vrefp vrefn out vdda vddl 0 ovars_dac
+Cload out 0 2p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save out
+tran 1n 25650n
+wrdata ramp.dat v(out)
+.endc
+.end
