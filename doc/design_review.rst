@@ -36,7 +36,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - moderate
      - A buffer on the old 3 LSB random budget fails the 4 LSB mid-code row for about 8 % of seed sets.
      - Random offset budget of 2.2 LSB at 3 sigma. Pair devices of 72 um2, mirror devices of 258 um2, L of 1.5 um or more.
-     - Row midcode_error at every corner. The 200-sample mid run (make mid200) is not run yet.
+     - Row midcode_error at every corner. make mid200 at typical gave a sigma of 0.33 LSB and a 3-sigma span of -1.08 to +0.91 LSB (signoff sim, 200 samples).
    * - R6
      - moderate
      - At fast_hot the output NMOS reaches zero current while the first stage slews.

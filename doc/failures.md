@@ -21,3 +21,18 @@ Each note gives what failed, why, and what changed. Figures are from scratch run
 ## Whole DAC
 
 - **Walk too slow at reltol = 1e-4.** The 22-code walk took 12 min 50 s at typical with stand-ins for the level shifters and the buffer, against 2 min 47 s at the default reltol (1e-3) with method=gear, and both gave the same codes to 0.0001 LSB. A step at both tolerances gave settling times within 0.04 ns. The configuration now uses method=gear with the default tolerance. The sparse solver KLU was slower on this circuit.
+
+## Level shifter
+
+- **Symmetric latch woke half-way with vddl at 0 V** (sel at 1.6 V, typical). Both pull-downs are off, so nothing chooses the state. A cap_cmim from lat_b to vdda and a long keeper on lat gated by lat_b were added.
+- **Keeper alone still woke wrong.** The keeper cannot act until lat_b passes the NMOS threshold, and the gate capacitance of the strong open-edge drivers pulled lat up with vdda first. The explicit capacitor from lat_b to vdda fixed it.
+- **Latch stuck mid-way with 465 uA static current.** A 0.5u/1u keeper was stronger than the 0.3u/1.5u pull-up it must let through. The keeper is now 0.3u/3u and the pull-downs are far stronger than the cross-coupled PMOS.
+- **Skew against wake-up.** With sel and sel_b driven from separate latch nodes, the open-edge drivers loaded the node that must stay low at wake-up. Both outputs are now taken from lat.
+- **Close delay spread 1.65 times over the corners** (1.9 to 3.15 ns, gap 1.08 ns) when set by a weak PMOS. An rppd resistor in series with the lat pull-up now sets it (1.93 to 2.84 ns, first-edge gap at least 1.19 ns).
+- **Crossing woke with sel at 3.6 V** after the lat pull-down and the sel_b PMOS were widened, from the extra PMOS gate coupling on lat. Fixed as for the keeper case.
+- **Device voltages over the rating.** Full-swing 3.6 V gates give |VGS| up to 3.86 V at fast_hot against 3.3 V, and lat dips 0.26 V below vss on the close edge through the pull-down's gate-drain capacitance. Not fixed: a protected output stage is not built, and the goals stand as unmet in the pending list.
+
+## Benches
+
+- **Noise analysis aborted with a convergence error.** The noise bench's input source had no AC value, and ngspice reports that as "Too many iterations without convergence" on this circuit. Vrefp now carries ac 1, which leaves the output noise unchanged.
+- **Every enable counted as closed in supply_order.** A `>` inside a `let` line of the control section is taken as output redirection, so the comparison was never made. The bench uses `gt`, `lt` and `and`.
