@@ -12,7 +12,7 @@ circuits: circuits/ovars_matrix.spice circuits/ovars_row_select.spice circuits/o
 circuits/ovars_matrix.spice: circuits/gen_matrix.py
 	$(PYTHON) circuits/gen_matrix.py
 
-circuits/ovars_row_select.spice circuits/ovars_col_select.spice: circuits/gen_select.py
+circuits/ovars_row_select.spice circuits/ovars_col_select.spice &: circuits/gen_select.py
 	$(PYTHON) circuits/gen_select.py
 
 # LOGIC
@@ -33,7 +33,9 @@ step: all
 # TESTS
 test: all
 	$(PYTHON) -m pytest -q tests
-	status=0; signoff run signoff/ovars.toml || status=$$?; cat signoff/pending; exit $$status
+	status=0; signoff run signoff/ovars.toml || status=$$?; \
+	$(PYTHON) scripts/bench_times.py || status=1; \
+	cat signoff/pending; exit $$status
 
 # LONG RUNS
 ramp: all

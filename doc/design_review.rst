@@ -16,7 +16,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - serious
      - Code 0 with the output NMOS at gm/Id of 5 puts it in triode up to about code 65 at fast_hot, which bows the lower codes by 0.5 to 0.8 LSB.
      - Output NMOS at gm/Id of about 13 (500u/0.9u). Headroom of every buffer device is judged at every corner.
-     - loop bench prints sat_margin_mv at 0.3, 0.8 and 1.3 V at every corner, with a goal of 50 mV. Row function runs the walk at fast_hot.
+     - loop bench prints sat_margin_mv at 0.3, 0.8 and 1.3 V at every corner, bounded at 50 mV by the project row buffer_headroom. Row function runs the walk at fast_hot.
    * - R2
      - serious
      - A full-scale step at the least-current case (ff or ss at -20 C, wcs passives) slewed at 33 to 37 V/us with the first tail of 60 uA and missed 80 ns.
@@ -31,7 +31,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - serious
      - A DAC whose level shifters never flip reads 0 ns of settling. A start-up that never turns off hides in both the final and the measured bias current.
      - Settling gives no figure unless the output moved 250 LSB and ended within 8 LSB of the ideal tap. The startup bench prints the bias and start-up currents.
-     - Measurement tests with a flat and a half-height step. Goals on startup.bias_current_ua and startup.startup_current_na.
+     - Measurement tests with a flat and a half-height step. Project rows bias_current and startup_off bound them.
    * - R5
      - moderate
      - A buffer on the old 3 LSB random budget fails the 4 LSB mid-code row for about 8 % of seed sets.
@@ -41,22 +41,22 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - moderate
      - At fast_hot the output NMOS reaches zero current while the first stage slews.
      - Second-stage current at least 1.2 I1 (1 + CL/Cc).
-     - step bench prints output_stage_min_ua at every corner, with a goal of 10 uA.
+     - step bench prints output_stage_min_ua at every corner, bounded at 10 uA by the project row output_stage_current.
    * - R7
      - moderate
      - At a 1.3 V tap with vdda 3.0 V the NMOS switch has about 0.6 V of overdrive, so a switch sized on 1.7 V is two to three times its 3 kOhm budget.
      - NMOS 2u/0.45u sized at ss, 85 C, 3.0 V (2.3 kOhm at 1.3 V). Budgets of 2 ns for the full-scale taps and 6 ns for any tap.
-     - tgate bench prints ron_kohm at 0.3, 0.8 and 1.3 V, with a 3 kOhm bound. Walk at slow_cold includes 127 to 128.
+     - tgate bench prints ron_kohm at 0.3, 0.8 and 1.3 V, bounded at 3 kOhm by the project row switch_ron, at -20, 27 and 85 C. Walk at slow_cold includes 127 to 128.
    * - R8
      - moderate
      - With vdda up and vddl at 0 V the latches wake at random, and two closed rows bridge the ladder.
      - Each level shifter wakes with its enable open (a capacitor lifts the latch to open).
-     - supply_order bench: Vref+ current and closed enables, bounded.
+     - supply_order bench, project rows power_up_open, power_up_reset and power_up_reference.
    * - R9
      - moderate
      - At vdda 3.6 V full-swing level-shifter devices see 3.6 V against the 3.3 V rating of |VGS|.
      - Each hv device's worst |VGS|, |VGD| and |VDS| is printed. A protected output stage is not built, so the figures stand as unmet.
-     - level_shifter bench at fast_hot. The walk does not print them yet.
+     - level_shifter bench, project rows shifter_vgs, shifter_vgd and shifter_vds, unmet and pending. The walk does not print them yet.
    * - R10
      - moderate
      - A model with no delay and tau = 1/(2 pi GBW) misses the logic and level-shifter delay and overstates the tail.

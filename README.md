@@ -43,7 +43,7 @@ LEAST_TABLE
 
 The project needs `signoff`, the project's tested sign-off command, which runs the benches at the corners and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which CI prints. CI (`.ci/run`) also needs ngspice 45, Yosys with read_slang, the IHP SG13G2 PDK in $PDK_ROOT, GNU make and Python 3 with numpy and pytest (installed from requirements.txt).
 
-Rows of the specification that need parts not built yet (the real-number model, the logic bench and flow, the drawn matrix) stand in signoff/pending with their reasons, as do the unmet device-voltage goals of the level shifter. The configuration adds three rows of the project's own for the block benches (switch on-resistance, break before make, enables open at power-up), because signoff runs a bench only when a row uses it. The other design budgets are goals.
+Rows of the specification that need parts not built yet (the real-number model, the logic bench and flow, the drawn matrix) stand in signoff/pending with their reasons, as do the unmet device-voltage rows of the level shifter. The design budgets of the plan are rows of the project's own in signoff/ovars.toml, each marked "Project row", because signoff judges a bench figure only through a row.
 
 BENCH_TIMES
 

@@ -30,9 +30,10 @@ Each note gives what failed, why, and what changed. Figures are from scratch run
 - **Skew against wake-up.** With sel and sel_b driven from separate latch nodes, the open-edge drivers loaded the node that must stay low at wake-up. Both outputs are now taken from lat.
 - **Close delay spread 1.65 times over the corners** (1.9 to 3.15 ns, gap 1.08 ns) when set by a weak PMOS. An rppd resistor in series with the lat pull-up now sets it (1.93 to 2.84 ns, first-edge gap at least 1.19 ns).
 - **Crossing woke with sel at 3.6 V** after the lat pull-down and the sel_b PMOS were widened, from the extra PMOS gate coupling on lat. Fixed as for the keeper case.
-- **Device voltages over the rating.** Full-swing 3.6 V gates give |VGS| up to 3.86 V at fast_hot against 3.3 V, and lat dips 0.26 V below vss on the close edge through the pull-down's gate-drain capacitance. Not fixed: a protected output stage is not built, and the goals stand as unmet in the pending list.
+- **Device voltages over the rating.** Full-swing 3.6 V gates give |VGS| up to 3.86 V at fast_hot against 3.3 V, and lat dips 0.26 V below vss on the close edge through the pull-down's gate-drain capacitance. Not fixed: a protected output stage is not built, and the rows shifter_vgs, shifter_vgd and shifter_vds stand as unmet in the pending list.
 
 ## Benches
 
 - **Noise analysis aborted with a convergence error.** The noise bench's input source had no AC value, and ngspice reports that as "Too many iterations without convergence" on this circuit. Vrefp now carries ac 1, which leaves the output noise unchanged.
 - **Every enable counted as closed in supply_order.** A `>` inside a `let` line of the control section is taken as output redirection, so the comparison was never made. The bench uses `gt`, `lt` and `and`.
+- **Walk over its 10-minute budget.** With every block in transistors the 22-code walk took 17 min 9 s at typical, 19 min 51 s at fast_hot and 26 min 27 s at slow_cold (signoff sim, one corner each, with other runs sharing the machine). Three attempts are recorded above: the default reltol (4.6 times faster than 1e-4), KLU (slower) and a 1 ns print step, which did not help. The budget stays unmet and is listed as pending.
