@@ -2,7 +2,7 @@ PYTHON ?= python3
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 WALK_CODES := 0,17,34,51,68,85,102,119,136,153,170,187,204,221,238,255,63,64,127,128,191,192
 
-.PHONY: all circuits logic step test ramp mid200 clean
+.PHONY: all circuits logic step test ramp mid200 least clean
 
 all: circuits logic
 
@@ -40,6 +40,10 @@ test: all
 # LONG RUNS
 ramp: all
 	signoff sim signoff/ovars.toml ramp --corner typical
+
+least: all
+	$(PYTHON) scripts/least_current.py loop
+	$(PYTHON) scripts/least_current.py step
 
 mid200: all
 	signoff sim signoff/ovars.toml mid --corner typical --samples 200

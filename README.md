@@ -26,7 +26,16 @@ RESULTS_TABLE
 
 The least-current case of the plan (ff, -20 C, vdda 3.0 V, vddl 1.08 V, wcs resistors and capacitors) has no corner in the sign-off configuration. It was run once outside CI:
 
-LEAST_TABLE
+| Figure | Value | Run |
+|---|---|---|
+| settle_rise_ns, settle_fall_ns | 49.1 ns, 46.1 ns | `make least` (scripts/least_current.py step), schematic |
+| least output-stage current during the steps | 30.7 uA | same run |
+| phase_margin_deg at 0.3, 0.8, 1.3 V | 72.4, 72.4, 72.6 deg | `make least` (scripts/least_current.py loop), schematic |
+| gbw_mhz at 0.3, 0.8, 1.3 V | 36.7, 38.1, 38.7 MHz | same run |
+| dc_gain_db at 0.3 V | 77.0 dB | same run |
+| buffer current at 0.8 V | 323 uA | same run |
+
+The least-current falling slew of the buffer alone is 48 V/us against the 50 V/us budget (doc/failures.md), yet the step settles with 31 ns to spare.
 
 ## Commands
 
