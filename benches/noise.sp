@@ -54,6 +54,15 @@ Cload out 0 2p
 .control
 set num_threads=1
 op
+
+* A dead buffer or a wrong tap is quiet too, so the output must sit within 8 LSB of the
+* ideal tap 128 (0.8 V) before a noise figure is given.
+let tap_error_lsb = abs(v(out) - 0.8) * 256
+if tap_error_lsb > 8
+  echo "ERROR: output is $&tap_error_lsb LSB from tap 128, so the core is not working"
+  quit 1
+end
+
 noise v(out) Vrefp dec 20 1 1meg
 setplot noise2
 let out_uvrms = onoise_total * 1e6

@@ -12,7 +12,7 @@ XPD lat in_b vss vss sg13_hv_nmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u 
 * weak, so the close edge wins against it at the slow crossing
 XPU_B lat_b lat vdda vdda sg13_hv_pmos w=0.4u l=0.4u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 * wide enough that the resistor below sets the rise of lat
-XPU lat_r lat_b vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPU lat_r lat_b vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ wider than XPU_B, since it pulls lat up through XRDLY
 
 * The rise of lat is the close edge, and about 41 kOhm of rppd sets its delay against the
 * gate load of lat. A resistor spreads less over the corners than a starved PMOS would. It also
