@@ -65,7 +65,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - S1
      - moderate
      - Shunts with the unit's 1 % sigma give a 3-sigma endpoint-fit error of about 0.9 LSB at code 128, three times the random INL budget.
-     - Shunts get their own budget of 0.3 % sigma. Each is 3.3u x 12.45u (0.27 % from a 300-instance mismatch run), eleven times the unit's area.
+     - Shunts get their own budget of 0.3 % sigma. Each is 3.3u x 12.45u (0.27 % sigma from an .op of 300 instances with the PDK mismatch library, a scratch run that is not kept in the project), eleven times the unit's area.
      - Rows dnl and inl. Not built yet (they need the model).
    * - S2
      - moderate
