@@ -46,7 +46,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save out
-tran 1n 25650n
+* ngspice caps the time step at the print step unless a largest step is given. The codes are
+* judged on their settled values, so steps of up to 2 ns serve and keep ten points in each window.
+tran 1n 25650n 0 2n
 wrdata ramp.dat v(out)
 .endc
 .end

@@ -38,7 +38,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save clk out @n.xdut.xcore.xbuf.xdriver.nsg13_hv_nmos[ids]
-tran 0.1n 955n
+* ngspice caps the time step at the print step unless a largest step is given. 0.2 ns gives the
+* same settling times as 0.1 ns within 0.02 ns, in two thirds of the run time.
+tran 0.1n 955n 0 0.2n
 wrdata step.dat v(clk) v(out)
 
 * OUTPUT STAGE CURRENT

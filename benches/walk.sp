@@ -45,7 +45,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save out vdda vddl vdda#branch vddl#branch vrefp#branch
-tran 0.1n 2250n
+* ngspice caps the time step at the print step unless a largest step is given. The codes are
+* judged on their settled values, so steps of up to 2 ns serve and keep ten points in each window.
+tran 0.1n 2250n 0 2n
 wrdata walk.dat v(out)
 
 * POWER
