@@ -1,0 +1,71 @@
+import argparse
+
+import numpy as np
+
+from . import MeasureError
+from .cli import data_file, run
+from .wave import read_wrdata
+
+ROWS = 16
+COLUMNS = 16
+CORE = "xdut.xcore."
+
+
+def tap(table, code):
+    name = "vrefn" if code == 0 else f"{CORE}t{code}"
+    return table[name]
+
+
+def switches(table):
+    """Each switch as (name, terminal a, terminal b, NMOS gate, PMOS gate)."""
+    for row in range(ROWS):
+        for column in range(COLUMNS):
+            yield (f"row {row} column {column}", tap(table, COLUMNS * row + column), table[f"{CORE}bus{column}"],
+                   table[f"{CORE}rsel{row}"], table[f"{CORE}rsel_b{row}"])
+    for column in range(COLUMNS):
+        yield (f"column {column}", table[f"{CORE}bus{column}"], table[f"{CORE}vtap"],
+               table[f"{CORE}csel{column}"], table[f"{CORE}csel_b{column}"])
+
+
+def worst_gate_voltage(table):
+    """Largest |gate - terminal| of either device of any switch, with the switch and time."""
+    worst = (-1.0, "", 0.0)
+    for name, a, b, gate_n, gate_p in switches(table):
+        for gate in (gate_n, gate_p):
+            stress = np.maximum(np.abs(gate - a), np.abs(gate - b))
+            index = int(np.argmax(stress))
+            if stress[index] > worst[0]:
+                worst = (float(stress[index]), name, float(table["time"][index]))
+    return worst
+
+
+def enable_overshoot(table):
+    """Largest rise of any enable line above vdda, in volts."""
+    vdda = table["vdda"]
+    lines = [f"{CORE}{kind}{index}" for kind in ("rsel", "rsel_b", "csel", "csel_b") for index in range(ROWS)]
+    return max(float(np.max(table[line] - vdda)) for line in lines)
+
+
+def needed_columns():
+    names = ["time", "vdda", "vrefn", f"{CORE}vtap"] + [f"{CORE}t{code}" for code in range(1, ROWS * COLUMNS)]
+    for index in range(COLUMNS):
+        names += [f"{CORE}{kind}{index}" for kind in ("bus", "rsel", "rsel_b", "csel", "csel_b")]
+    return names
+
+
+def main():
+    parser = argparse.ArgumentParser(prog="python3 -m ovarsmeas.switches")
+    parser.add_argument("file", nargs="?", help="wrdata file (default: $SIGNOFF_DIR/switches.dat)")
+    args = parser.parse_args()
+
+    table = read_wrdata(data_file(args.file, "switches.dat"), needed_columns())
+    if float(np.max(table["vdda"])) < 2.5:
+        raise MeasureError("vdda never reaches 2.5 V; the bench did not power the switches")
+    stress, name, when = worst_gate_voltage(table)
+    print(f"# worst switch: {name} at {when * 1e9:.2f} ns")
+    print(f"switch_vgs_max_v = {stress:.4f}")
+    print(f"enable_above_vdda_mv = {enable_overshoot(table) * 1e3:.2f}")
+
+
+if __name__ == "__main__":
+    run(main)

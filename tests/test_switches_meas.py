@@ -1,0 +1,87 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from ovarsmeas.switches import needed_columns
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def write_table(columns, rows=5):
+    """A quiet DAC at code 0 with vdda at 3.6 V: every tap on the ladder, enables at their rails."""
+    table = {}
+    for name in columns:
+        if name == "time":
+            table[name] = np.linspace(0, 4e-9, rows)
+        elif name == "vdda":
+            table[name] = np.full(rows, 3.6)
+        elif "sel_b" in name:
+            table[name] = np.full(rows, 3.6)
+        elif "sel" in name:
+            table[name] = np.zeros(rows)
+        elif name == "vrefn":
+            table[name] = np.full(rows, 0.3)
+        elif ".t" in name:
+            code = int(name.rsplit(".t", 1)[1])
+            table[name] = np.full(rows, 0.3 + code / 256)
+        else:
+            table[name] = np.full(rows, 0.8)
+    return table
+
+
+def save(path, table):
+    names = list(table)
+    lines = [" ".join(names)]
+    for index in range(len(table["time"])):
+        lines.append(" ".join(f"{table[name][index]:.6e}" for name in names))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def measure(path):
+    return subprocess.run([sys.executable, "-m", "ovarsmeas.switches", str(path)], cwd=ROOT,
+                          capture_output=True, text=True)
+
+
+def figures(output):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in output.splitlines() if " = " in line}
+
+
+def test_quiet_array_reads_vdda_minus_lowest_tap(tmp_path):
+    path = tmp_path / "switches.dat"
+    save(path, write_table(needed_columns()))
+    result = measure(path)
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert abs(found["switch_vgs_max_v"] - 3.3) < 1e-6
+    assert abs(found["enable_above_vdda_mv"]) < 1e-6
+
+
+def test_dip_on_a_bus_and_overshoot_on_an_enable_are_found(tmp_path):
+    path = tmp_path / "switches.dat"
+    table = write_table(needed_columns())
+    table["xdut.xcore.bus7"][2] = 0.1
+    table["xdut.xcore.csel_b3"][3] = 3.64
+    save(path, table)
+    found = figures(measure(path).stdout)
+    assert abs(found["switch_vgs_max_v"] - 3.5) < 1e-6
+    assert abs(found["enable_above_vdda_mv"] - 40.0) < 1e-3
+
+
+def test_missing_enable_fails(tmp_path):
+    path = tmp_path / "switches.dat"
+    table = write_table(needed_columns())
+    del table["xdut.xcore.rsel_b9"]
+    save(path, table)
+    result = measure(path)
+    assert result.returncode != 0
+    assert "switch_vgs_max_v" not in result.stdout
+
+
+def test_truncated_file_fails(tmp_path):
+    path = tmp_path / "switches.dat"
+    save(path, write_table(needed_columns()))
+    text = path.read_text().splitlines()
+    path.write_text("\n".join(text[:-1] + [text[-1][: len(text[-1]) // 2]]) + "\n")
+    assert measure(path).returncode != 0
