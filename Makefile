@@ -2,9 +2,9 @@ PYTHON ?= python3
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 WALK_CODES := 0,17,34,51,68,85,102,119,136,153,170,187,204,221,238,255,63,64,127,128,191,192
 
-.PHONY: all circuits logic step test ramp mid200 least clean
+.PHONY: all circuits rules logic step test ramp mid200 least clean
 
-all: circuits logic
+all: circuits logic build/gds/ovars_matrix.gds
 
 # GENERATED NETLISTS
 circuits: circuits/ovars_matrix.spice circuits/ovars_row_select.spice circuits/ovars_col_select.spice
@@ -14,6 +14,14 @@ circuits/ovars_matrix.spice: circuits/gen_matrix.py
 
 circuits/ovars_row_select.spice circuits/ovars_col_select.spice &: circuits/gen_select.py
 	$(PYTHON) circuits/gen_select.py
+
+# MATRIX LAYOUT
+build/gds/ovars_matrix.gds: scripts/draw_matrix.py circuits/gen_matrix.py
+	$(PYTHON) scripts/draw_matrix.py $@
+
+# OWN RULES ON THE DRAWN MATRIX
+rules: build/gds/ovars_matrix.gds
+	$(PYTHON) scripts/check_rules.py --gate build/gds/ovars_matrix.gds ovars_matrix
 
 # LOGIC
 logic: circuits/ovars_logic.spice
@@ -31,10 +39,23 @@ step: all
 	signoff sim signoff/ovars.toml step --corner typical
 
 # TESTS
+# The two configurations run side by side. signoff run refuses the locked matrix rows (see
+# signoff/pending), so signoff sim of the matrix bench at each corner is printed after them.
+MATRIX_CORNERS := typical slow_cold fast_hot
+
 test: all
 	$(PYTHON) -m pytest -q tests
-	status=0; signoff run signoff/ovars.toml || status=$$?; \
+	$(MAKE) rules
+	status=0; \
+	signoff run signoff/ovars_matrix.toml > build/ovars_matrix.log 2>&1 & matrix=$$!; \
+	signoff run signoff/ovars.toml || status=$$?; \
+	wait $$matrix || status=$$?; \
+	cat build/ovars_matrix.log; \
+	for corner in $(MATRIX_CORNERS); do \
+	  signoff sim signoff/ovars_matrix.toml matrix --corner $$corner --samples 10 --out build/signoff/matrix_$$corner || status=1; \
+	done; \
 	$(PYTHON) scripts/bench_times.py || status=1; \
+	$(PYTHON) scripts/bench_times.py build/signoff/ovars_matrix/spec || status=1; \
 	cat signoff/pending; exit $$status
 
 # LONG RUNS

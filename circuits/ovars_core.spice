@@ -45,7 +45,8 @@ XBUF vtap out out vbp vdda vss ovars_buffer
 XBIAS vbp vdda vss ovars_bias
 
 * WIRE LOAD ESTIMATES
-* Kept out of the leaf cells, so that LVS of a drawn block sees none of them.
+* Kept out of the leaf cells, so that LVS of a drawn block sees none of them. The matrix is
+* drawn, and its own wiring on vrefp, vrefn and the taps comes from its extracted netlist.
 CWBUS0 bus0 vss 40f
 CWBUS1 bus1 vss 40f
 CWBUS2 bus2 vss 40f
@@ -127,6 +128,4 @@ CWCSELB12 csel_b12 vss 30f
 CWCSELB13 csel_b13 vss 30f
 CWCSELB14 csel_b14 vss 30f
 CWCSELB15 csel_b15 vss 30f
-CWREFP vrefp vss 100f
-CWREFN vrefn vss 100f
 .ends ovars_core

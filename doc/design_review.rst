@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan by hand and reported only faults they could show. A second reading of the plan added S1 and S2. The table keeps each failing case, its severity, the fix, and the test or run that covers it. A cover that is not built yet is marked so.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan by hand and reported only faults they could show. A second reading of the plan added S1 and S2, and a second review of the revised plan added R11 to R19. The table keeps each failing case, its severity, the fix, and the test or run that covers it. A cover that is not built yet is marked so.
 
 .. list-table::
    :header-rows: 1
@@ -72,3 +72,48 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - Signed error figures let a bias that reached 40 % of its current (-60) and a model that is 30 % fast pass a lone maximum of 10.
      - Both errors are absolute percentages. The final bias current is taken from a separate .op at full vdda.
      - startup bench prints bias_error_pct as a magnitude. The agreement figure is not built yet and must follow the same rule.
+   * - R11
+     - serious
+     - The model-moving fault doubles one shunt in the matrix generator, but a layout drawn with its own sizes would keep the extracted tap voltages unchanged, so the fault could never be caught.
+     - The layout script imports the unit and shunt sizes from the matrix generator, so a slip there reaches the GDS, the extracted netlist and the model while LVS still matches.
+     - A copy with shunt 7 doubled in length gave a matrix DNL of 0.79 to 0.82 LSB (signoff sim of the matrix bench at typical, 10 samples, on the extracted layout). The [[fault]] on spec:dnl is not built yet, because that row needs the model.
+   * - R12
+     - serious
+     - The planned centre-out order gives a peak partial sum of segment offsets of 32 pitches at node 8, as large as the plain order.
+     - A searched order places segments 0 to 15 at positions 4, 7, 8, 9, 6, 10, 5, 12, 3, 13, 2, 14, 1, 15, 0 and 11, counted upwards, which keeps every partial sum within 4 pitches. Across the strings the drawn order must reach at most a quarter of the plain order, and along them the bow is bounded at 0.05 LSB.
+     - gradient command bench in the matrix configuration, with the project rows gradient_across and gradient_along.
+   * - R13
+     - serious
+     - Shunts laid beside each string force a string pitch of about 3.7 um, and a unit column cannot pass 16 taps on one metal.
+     - Shunts in a column of their own at their own pitch, in the strings' order. Taps leave on Metal2 (rows 0 to 7) and Metal3 (rows 8 to 15).
+     - ovars_matrix.area_um2 printed by signoff and recorded in the README.
+   * - R14
+     - moderate
+     - The walk at slow_cold was the critical path of CI at 25 minutes, and the drawn matrix adds its build, extraction and configuration.
+     - ngspice pinned every time step at the 0.1 ns print step, because the benches gave no largest step. The walk now allows 2 ns and the step 0.2 ns. The two configurations run side by side.
+     - Bench times printed at the end of make test, recorded in the README.
+   * - R15
+     - moderate
+     - Matrix rows with samples and no corners would run at typical only.
+     - The locked rows name all three corners.
+     - matrix_dnl and matrix_inl at three corners with 10 samples. signoff run refuses both rows, because the matrix bench has no supply and the locked rows give no reason for that, so they stand in the pending list. signoff sim of the same bench judges them at every corner in make test.
+   * - R16
+     - moderate
+     - At fast_hot a closed switch sits at its 3.3 V rating, so any node below vrefn or any enable above vdda exceeds it.
+     - The worst transient switch |VGS| at fast_hot and the rise of any enable above vdda are printed as project rows.
+     - switches bench, project rows switch_vgs and enable_above_vdda.
+   * - R17
+     - moderate
+     - Switches resized to the rated lengths load the buses and enable lines more than the level shifter was sized for.
+     - Switch NMOS 3u/0.6u and PMOS 1u/0.5u. The level shifter's output stage is resized for the heavier enable line.
+     - switch_ron, shifter_close, shifter_open and both break_before_make rows at every corner.
+   * - R18
+     - moderate
+     - A reset released near a clock edge can leave row 0 closed while another row closes.
+     - Reset released through two flip-flops on clk; recovery and removal slack from the flow.
+     - Not built yet.
+   * - R19
+     - minor
+     - signoff labels a bench schematic while any of its cells has no layout, so the DAC benches with the extracted matrix cannot carry the right label.
+     - The datasheet script labels the DAC benches from the configuration's layout keys. Until it exists, the README gives the source of each figure.
+     - Not built yet (the datasheet).

@@ -10,6 +10,7 @@ Each note gives what failed, why, and what changed. Figures are from scratch run
 - **Phase margin of 53 to 58 deg at fast_hot.** The long mirror lowered the mirror pole. The nulling resistor was raised to about 4.2 kOhm, which moves the zero into the left half plane near the crossover.
 - **Buffer current 451 uA at typical against the 450 uA budget.** Channel-length modulation in the 36-unit load (2.5 V across it against about 1 V in the reference diode) adds 1.4 uA. Not changed, because 35 units would break the second-stage current rule of design review R6 at fast_hot. The power row judges the total.
 - **Least-current falling slew 48 V/us against 50 V/us.** The 0.5 to 1.1 V average at ff, -20 C, 3.0 V with wcs passives is short by 4 %, while the rising slew (50.8 V/us) and both peak slopes pass. The full-scale step at that case still settles well inside 80 ns (see the README).
+- **Output stall on the full-scale steps.** At typical the output pauses for about 5 ns at 1.24 V on the rise and shows a shoulder near 0.85 V on the fall, while vtap has already arrived (step bench with the buffer nodes saved, signoff sim at typical). The cause is the NMOS mirror. Its two 86u/3u gates put about 1.7 pF on the diode node, which the slewing pair drives far from its resting point (up 0.09 V on the rise, when the diode takes the whole tail, and down 0.13 V on the fall, when it takes none). The node then returns with the diode's own time constant of several nanoseconds, and until it does the mirror current holds the driver gate away from its final value. The pair wells on the tail node are not the cause in simulation, because the kit's sg13_hv_pmos subcircuit holds no well-to-substrate diode and the tail follows the output smoothly. On silicon that well capacitance does load the tail, and no bench sees it. Not changed, because the stretch settling still holds at slow_cold (see the README). A shorter mirror would cut the capacitance at the cost of the offset and VGS matching that set its size.
 
 ## Bias
 
@@ -21,6 +22,7 @@ Each note gives what failed, why, and what changed. Figures are from scratch run
 ## Whole DAC
 
 - **Walk too slow at reltol = 1e-4.** The 22-code walk took 12 min 50 s at typical with stand-ins for the level shifters and the buffer, against 2 min 47 s at the default reltol (1e-3) with method=gear, and both gave the same codes to 0.0001 LSB. A step at both tolerances gave settling times within 0.04 ns. The configuration now uses method=gear with the default tolerance. The sparse solver KLU was slower on this circuit.
+- **Benches several times slower on the extracted matrix.** Magic writes each rppd body as a node of its own, joined to the rest only by capacitance, and signoff holds each such node with 1e15 ohm to ground. With 342 of them the switches bench at fast_hot ran for over 24 min without finishing, against 3 min on the schematic matrix. A copy of its first 200 ns with the body nodes tied to vss took 165 s, and with the extracted netlist unchanged and `rshunt=1e12` it took 203 s, while the unchanged copy had not finished after 12 min. The configuration now sets rshunt=1e12, which draws at most 3.6 pA from any node.
 
 ## Level shifter
 
@@ -36,4 +38,4 @@ Each note gives what failed, why, and what changed. Figures are from scratch run
 
 - **Noise analysis aborted with a convergence error.** The noise bench's input source had no AC value, and ngspice reports that as "Too many iterations without convergence" on this circuit. Vrefp now carries ac 1, which leaves the output noise unchanged.
 - **Every enable counted as closed in supply_order.** A `>` inside a `let` line of the control section is taken as output redirection, so the comparison was never made. The bench uses `gt`, `lt` and `and`.
-- **Walk over its 10-minute budget.** With every block in transistors the 22-code walk took 17 min 9 s at typical, 19 min 51 s at fast_hot and 26 min 27 s at slow_cold (signoff sim, one corner each, with other runs sharing the machine). Three attempts are recorded above: the default reltol (4.6 times faster than 1e-4), KLU (slower) and a 1 ns print step, which did not help. The budget stays unmet and is listed as pending.
+- **Walk over its 10-minute budget.** With every block in transistors the 22-code walk took 17 min 9 s at typical, 19 min 51 s at fast_hot and 26 min 27 s at slow_cold (signoff sim, one corner each, with other runs sharing the machine). Three attempts are recorded above: the default reltol (4.6 times faster than 1e-4), KLU (slower) and a 1 ns print step, which did not help. The fourth attempt found the cause. ngspice caps its time step at the print step when the tran line gives no largest step, so the walk ran at 0.1 ns steps throughout (23,790 time points at typical, 1091 s, most of it in device evaluation). With a largest step of 2 ns the walk took 325 s at slow_cold (3,311 points) and gave 0.0222 LSB there. At typical a 5 ns largest step gave the same power as the 0.1 ns run (1.709 mW against 1.710 mW), but too few points in the last 20 ns of each code for the measurement, so 2 ns was taken. The step now allows 0.2 ns, which gave settling times within 0.02 ns of the 0.1 ns run at typical in two thirds of the time; 0.5 ns and 1 ns moved the rise by 0.19 ns and 1.0 ns.
