@@ -20,8 +20,9 @@ Rin in_src in 1k
 Xdut in sel sel_b vddl vdda 0 ovars_level_shifter
 
 * LOAD
-* one enable line: 16 switch gates and 30 fF of wire on each output, switches at a mid tap
-Vtap tap 0 0.8
+* one enable line: 16 switch gates and 30 fF of wire on each output, switches at the bottom tap,
+* where their NMOS gates take the most charge
+Vtap tap 0 0.3
 Cwire_sel sel 0 30f
 Cwire_sel_b sel_b 0 30f
 Xsw0 tap tap sel sel_b well 0 ovars_tgate
@@ -43,12 +44,14 @@ Xsw15 tap tap sel sel_b well 0 ovars_tgate
 
 .control
 set num_threads=1
-tran 50p 2.8u
+* The kicks that a driver's gate edge couples into sel and sel_b last about 50 ps, so the step
+* is held to 10 ps to resolve them.
+tran 50p 2.8u 0 10p
 
 * SENTINELS
 * A failed measure keeps its old value, so every measure starts at a sentinel that is checked
 * before any figure is printed.
-set measures = ( wake_sel_v wake_sel_b_v vddl_on vdda_on )
+set measures = ( wake_sel wake_sel_b_v vddl_on vdda_on )
 set measures = ( $measures in_close1 sel_close1 sel_b_close1 in_close2 sel_close2 sel_b_close2 )
 set measures = ( $measures in_open1 sel_open1 sel_b_open1 in_open2 sel_open2 sel_b_open2 )
 set measures = ( $measures vdda_high vddl_high vdda_low vddl_low )
@@ -57,7 +60,7 @@ foreach name $measures
 end
 
 * WAKE WITH VDDL LOW
-meas tran wake_sel_v find v(sel) at=1.45u
+meas tran wake_sel find v(sel) at=1.45u
 meas tran wake_sel_b_v find v(sel_b) at=1.45u
 
 * EDGES
@@ -117,6 +120,11 @@ if close1 gt edge_window or close2 gt edge_window or open1 gt edge_window or ope
 end
 
 * FIGURES
+* sel below vss is as open as sel at vss, and a few nV either way is solver noise, so the wake
+* figure is never printed negative.
+let wake_sel_v = (wake_sel + abs(wake_sel)) / 2
+print wake_sel_v
+
 * The gap is taken from the slower close edge's later output as well as from its first output,
 * because a switch starts to conduct at the first of its two gate edges.
 let close_delay_ns = 1e9 * ((close1 gt close2) * close1 + (close1 le close2) * close2)
@@ -212,6 +220,19 @@ let vgs_max_v = vecmax(all_vgs)
 let vgd_max_v = vecmax(all_vgd)
 let vds_max_v = vecmax(all_vds)
 print vgs_max_v vgd_max_v vds_max_v
+
+* ENABLE EXCURSIONS
+* A closed switch already sits at its |VGS| rating, so sel and sel_b must stay between vss and
+* vdda. The worst excursion past either rail over the whole run is printed, zero if none.
+let over_sel = vecmax(v(sel) - v(vdda))
+let over_sel_b = vecmax(v(sel_b) - v(vdda))
+let under_sel = vecmax(-v(sel))
+let under_sel_b = vecmax(-v(sel_b))
+let over = (over_sel gt over_sel_b) * over_sel + (over_sel le over_sel_b) * over_sel_b
+let under = (under_sel gt under_sel_b) * under_sel + (under_sel le under_sel_b) * under_sel_b
+let enable_overshoot_mv = 1e3 * (over + abs(over)) / 2
+let enable_undershoot_mv = 1e3 * (under + abs(under)) / 2
+print enable_overshoot_mv enable_undershoot_mv
 .endc
 
 .end
