@@ -2,7 +2,7 @@ PYTHON ?= python3
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 WALK_CODES := 0,17,34,51,68,85,102,119,136,153,170,187,204,221,238,255,63,64,127,128,191,192
 
-.PHONY: all circuits rules logic step test ramp mid200 least clean
+.PHONY: all circuits rules logic step test ramp mid200 least crossings clean
 
 all: circuits logic build/gds/ovars_matrix.gds
 
@@ -55,7 +55,6 @@ test: all
 	  signoff sim signoff/ovars_matrix.toml matrix --corner $$corner --samples 10 --out build/signoff/matrix_$$corner || status=1; \
 	done; \
 	$(PYTHON) scripts/bench_times.py || status=1; \
-	$(PYTHON) scripts/bench_times.py build/signoff/ovars_matrix/spec || status=1; \
 	cat signoff/pending; exit $$status
 
 # LONG RUNS
@@ -63,8 +62,16 @@ ramp: all
 	signoff sim signoff/ovars.toml ramp --corner typical
 
 least: all
-	$(PYTHON) scripts/least_current.py loop
-	$(PYTHON) scripts/least_current.py step
+	signoff extract signoff/ovars.toml ovars_matrix
+	$(PYTHON) scripts/crossings.py least loop step
+
+CROSSINGS := least ss_hot_low ff_hot_low ss_cold_ls sf_typ fs_typ ss_bcs ff_wcs
+
+crossings: all
+	signoff extract signoff/ovars.toml ovars_matrix
+	status=0; for case in $(CROSSINGS); do \
+	  $(PYTHON) scripts/crossings.py $$case tgate level_shifter loop startup || status=1; \
+	done; exit $$status
 
 mid200: all
 	signoff sim signoff/ovars.toml mid --corner typical --samples 200

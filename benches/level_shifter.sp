@@ -120,9 +120,8 @@ if close1 gt edge_window or close2 gt edge_window or open1 gt edge_window or ope
 end
 
 * FIGURES
-* sel below vss is as open as sel at vss, and a few nV either way is solver noise, so the wake
-* figure is never printed negative.
-let wake_sel_v = (wake_sel + abs(wake_sel)) / 2
+* distance of sel from vss, the open level, either way
+let wake_sel_v = abs(wake_sel)
 print wake_sel_v
 
 * The gap is taken from the slower close edge's later output as well as from its first output,

@@ -85,7 +85,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - R13
      - serious
      - Shunts laid beside each string force a string pitch of about 3.7 um, and a unit column cannot pass 16 taps on one metal.
-     - Shunts in a column of their own at their own pitch, in the strings' order. Taps leave on Metal2 (rows 0 to 7) and Metal3 (rows 8 to 15).
+     - Shunts in a column of their own at their own pitch, in the strings' order. Taps of the strings in the lower eight positions leave on Metal2 and those of the upper eight on Metal3.
      - ovars_matrix.area_um2 printed by signoff and recorded in the README.
    * - R14
      - moderate
@@ -105,8 +105,8 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - R17
      - moderate
      - Switches resized to the rated lengths load the buses and enable lines more than the level shifter was sized for.
-     - Switch NMOS 3u/0.6u and PMOS 1u/0.5u. The level shifter's output stage is resized for the heavier enable line.
-     - switch_ron, shifter_close, shifter_open and both break_before_make rows at every corner.
+     - Switch NMOS 3u/0.6u and PMOS 1u/0.5u. A bus carries 42 fF of switches and an enable line 156 fF of NMOS gates at typical, each plus its wire estimate (an .ac run of the bare switches). The level shifter's drivers and delay resistor are resized for the heavier line.
+     - switch_ron, shifter_close, shifter_open and both break_before_make rows at every corner and at vdda 3.0, 3.3 and 3.6 V, and the same benches at every crossing (make crossings).
    * - R18
      - moderate
      - A reset released near a clock edge can leave row 0 closed while another row closes.

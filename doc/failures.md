@@ -33,6 +33,11 @@ Each note gives what failed, why, and what changed. Figures are from scratch run
 - **Close delay spread 1.65 times over the corners** (1.9 to 3.15 ns, gap 1.08 ns) when set by a weak PMOS. An rppd resistor in series with the lat pull-up now sets it (1.93 to 2.84 ns, first-edge gap at least 1.19 ns).
 - **Crossing woke with sel at 3.6 V** after the lat pull-down and the sel_b PMOS were widened, from the extra PMOS gate coupling on lat. Fixed as for the keeper case.
 - **Device voltages over the rating.** Full-swing 3.6 V gates give |VGS| up to 3.86 V at fast_hot against 3.3 V, and lat dips 0.26 V below vss on the close edge through the pull-down's gate-drain capacitance. Not fixed: a protected output stage is not built, and the rows shifter_vgs, shifter_vgd and shifter_vds stand as unmet in the pending list.
+- **Close edge and gap after the switch resize.** The rated switches put 120 to 155 fF of NMOS gates on sel (tap at 1.3 V to 0.3 V) and about 45 fF on sel_b. The old shifter then closed in 2.80 ns at ss, 85 C with low supplies, and its first gap fell to 1.15 ns at ss with bcs passives. A lighter lat node later sped up the close edge and cut the gap to 0.91 ns. XRDLY was lengthened from 80 um to 104 um, and XSEL_P (5u), XDRV_N (1u) and XDRV_P (3u) were widened so that sel closes 0.2 to 0.3 ns after sel_b. The worst close is now 2.74 ns and the worst first gap 1.37 ns over the corners and crossings (signoff sim and make crossings).
+- **Enables pushed past the rails.** A driver that is turning off still holds its line at the rail while its gate moves, so the gate edge couples into the line through overlap and channel charge. At fast_hot with vdda 3.6 V sel rose 16.9 mV above vdda on the open edge, and sel_b fell 41 mV below vss. Wider devices did not help. Four small hv NMOS gated from the 1.2 V input, which leads lat by one stage, now move each line a few mV off its rail before the kick arrives, and XSELB_P was narrowed from 5u to 2.5u. The level_shifter bench now reads at most 1.1 mV above vdda and 2.1 mV below vss.
+- **Kicks missed by the bench.** At the default 50 ps step the bench read 4.9 mV of overshoot where a 5 ps step read 14.4 mV. The bench now holds the step to 10 ps.
+- **Enables still above vdda in the whole DAC.** In the switches bench at fast_hot an enable still rises 25.6 mV above vdda (col 15 just after the 255 edge). The buses and vtap charge towards the new tap through the closed switches, and their gate-channel capacitance pushes the enable up against its pull-up. No driver with a finite output resistance holds this at 0 mV, and the row stays unmet.
+- **Switch gates over the rating in the whole DAC.** In the same run a row-0 switch reaches 3.54 V. The opening row's channel charge pulls the floating buses down to 0.06 V during the break-before-make gap, while the PMOS gates of that row already sit at vdda, and at fast_hot any node below 0.3 V puts an off PMOS over 3.3 V. Not fixed, and listed as unmet. Slower open edges would shrink the kick but not the margin, which is zero at vrefn.
 
 ## Benches
 
