@@ -1,6 +1,5 @@
 PYTHON ?= python3
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
-WALK_CODES := 0,17,34,51,68,85,102,119,136,153,170,187,204,221,238,255,63,64,127,128,191,192
 
 .PHONY: all circuits rules logic step test ramp mid200 least crossings clean
 

@@ -47,7 +47,8 @@ set wr_singlescale
 set wr_vecnames
 save out
 * ngspice caps the time step at the print step unless a largest step is given. The codes are
-* judged on their settled values, so steps of up to 2 ns serve and keep ten points in each window.
+* judged on their settled values, so steps of up to 2 ns serve and leave at least two points in
+* the 5 ns window that each code is judged on.
 tran 1n 25650n 0 2n
 wrdata ramp.dat v(out)
 .endc

@@ -46,7 +46,8 @@ set wr_singlescale
 set wr_vecnames
 save out vdda vddl vdda#branch vddl#branch vrefp#branch
 * ngspice caps the time step at the print step unless a largest step is given. The codes are
-* judged on their settled values, so steps of up to 2 ns serve and keep ten points in each window.
+* judged on their settled values, so steps of up to 2 ns serve and leave at least two points in
+* the 5 ns window that each code is judged on.
 tran 0.1n 2250n 0 2n
 wrdata walk.dat v(out)
 

@@ -90,7 +90,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - R14
      - moderate
      - The walk at slow_cold was the critical path of CI at 25 minutes, and the drawn matrix adds its build, extraction and configuration.
-     - ngspice pinned every time step at the 0.1 ns print step, because the benches gave no largest step. The walk now allows 2 ns and the step 0.2 ns. The two configurations run side by side.
+     - ngspice pinned every time step at the 0.1 ns print step, because the benches gave no largest step. The walk now allows 2 ns and the step 0.2 ns. The two configurations run side by side. The walk still takes about 12 min at fast_hot, over the 10-minute budget (pending).
      - Bench times printed at the end of make test, recorded in the README.
    * - R15
      - moderate

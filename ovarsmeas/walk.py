@@ -9,6 +9,7 @@ from .wave import read_wrdata
 
 SAMPLE_WINDOW_S = 5e-9
 EDGE_GUARD_S = 1e-9
+ROUNDING_S = 1e-15  # 50n + 8 x 100n lands a hair past a run that stops at 850n
 
 
 def code_list(text):
@@ -23,7 +24,7 @@ def slot_values(time, out, first_edge, period, count):
     values = []
     for slot in range(count):
         end = first_edge + (slot + 1) * period
-        if end > time[-1]:
+        if end > time[-1] + ROUNDING_S:
             raise MeasureError(f"waveform ends at {time[-1]:.4g} s, before slot {slot} ends at {end:.4g} s")
         window = (time >= end - EDGE_GUARD_S - SAMPLE_WINDOW_S) & (time < end - EDGE_GUARD_S)
         if np.count_nonzero(window) < 2:

@@ -51,8 +51,7 @@ ROUTE = 0.24  # Metal4 and Metal2 runs to the coarse-node channel
 NODE_PITCH = 0.5
 RING = 0.8  # substrate tie, Activ width
 RING_GAP = 0.6  # from any resistor to the tie
-CONT = 0.16
-CONT_PITCH = 0.36
+TIE_GAP = 0.4  # between ptap1 bars at the corners
 EXIT = 0.6  # tap wires end this far below the tie ring
 
 
@@ -319,22 +318,21 @@ def draw(out):
         db.DBox(outer.left, inner.bottom, inner.left, inner.top),
         db.DBox(inner.right, inner.bottom, outer.right, inner.top),
     ]
+    # The top and bottom bars take the corners. A gap keeps the contact arrays of neighbouring
+    # ptap1 bars apart, and the Metal1 of the ring bridges it.
+    bars = [
+        sides[0],
+        sides[1],
+        db.DBox(sides[2].left, sides[2].bottom + TIE_GAP, sides[2].right, sides[2].top - TIE_GAP),
+        db.DBox(sides[3].left, sides[3].bottom + TIE_GAP, sides[3].right, sides[3].top - TIE_GAP),
+    ]
+    for bar in bars:
+        tie = layout.create_cell("ptap1", "SG13_dev", {"w": f"{bar.width():.3f}u", "l": f"{bar.height():.3f}u"})
+        if tie is None:
+            raise SystemExit("the kit's library SG13_dev has no ptap1 PCell")
+        top.insert(db.DCellInstArray(tie.cell_index(), db.DTrans(bar.left, bar.bottom)))
     for side in sides:
-        for layer in ("Activ", "Metal1"):
-            pen.box(layer, side.left, side.bottom, side.right, side.top)
-        pen.box("pSD", side.left - 0.03, side.bottom - 0.03, side.right + 0.03, side.top + 0.03)
-    margin = (RING - CONT) / 2
-    for index, side in enumerate(sides):
-        horizontal = index < 2
-        start = (side.left if horizontal else side.bottom) + margin
-        stop = (side.right if horizontal else side.top) - margin - CONT
-        count = int((stop - start) / CONT_PITCH) + 1
-        for step in range(count):
-            along = start + step * CONT_PITCH
-            if horizontal:
-                pen.box("Cont", along, side.bottom + margin, along + CONT, side.bottom + margin + CONT)
-            else:
-                pen.box("Cont", side.left + margin, along, side.left + margin + CONT, along + CONT)
+        pen.box("Metal1", side.left, side.bottom, side.right, side.top)
     pen.label("Metal1", "vss", outer.left, outer.bottom, outer.left + RING, outer.bottom + RING)
 
     out.parent.mkdir(parents=True, exist_ok=True)

@@ -195,6 +195,37 @@ def test_walk_command_reports_worst_code(tmp_path):
     assert "error_max_lsb = 0.8000" in result.stdout
 
 
+def write_walk(path, codes, stop):
+    time = np.linspace(0, stop, int(round(stop / 0.5e-9)) + 1)
+    out = np.full_like(time, VREFN)
+    for slot, code in enumerate(codes):
+        out[time >= 50e-9 + slot * 100e-9] = VREFN + code * LSB_V
+    with open(path, "w") as handle:
+        handle.write(" time v(out)\n")
+        for row in zip(time, out):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def test_walk_command_takes_a_run_that_stops_at_the_last_edge(tmp_path):
+    codes = [0, 63, 64, 127, 128, 191, 192, 255]
+    path = tmp_path / "walk.dat"
+    write_walk(path, codes, 850e-9)
+    result = run_module("ovarsmeas.walk", str(path), "--first-edge", "50n", "--period", "100n",
+                        "--codes", ",".join(map(str, codes)))
+    assert result.returncode == 0, result.stderr
+    assert "error_max_lsb = 0.0000" in result.stdout
+
+
+def test_walk_command_fails_on_a_run_that_stops_short(tmp_path):
+    codes = [0, 63, 64, 127, 128, 191, 192, 255]
+    path = tmp_path / "walk.dat"
+    write_walk(path, codes, 849e-9)
+    result = run_module("ovarsmeas.walk", str(path), "--first-edge", "50n", "--period", "100n",
+                        "--codes", ",".join(map(str, codes)))
+    assert result.returncode != 0
+    assert "error_max_lsb" not in result.stdout
+
+
 def test_ramp_command_finds_injected_step(tmp_path):
     volts = injected_ramp(100, 0.6)
     time = np.arange(0, 50e-9 + 256 * 20e-9 + 1e-9, 0.5e-9)
