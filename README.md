@@ -20,7 +20,7 @@ The divider has 16 coarse rppd shunts in series and, across each shunt, a string
 
 ## Results
 
-The figures below come from one run of `.ci/run` in a clean clone with an empty HOME on 2026-12-24, at commit 52c6137, which took 29 min 16 s on 8 cores. Its `signoff run signoff/ovars.toml` ended with SIGNOFF OPEN. The DAC benches (step, walk, switches, supply_order, mid, noise) simulate the extracted netlist of the drawn matrix with every other block from its schematic. signoff labels them "schematic" because the other blocks have no layout, so the source column below gives the real source.
+The figures below come from one run of `.ci/run` in a clean clone with an empty HOME on 2026-12-24, at commit 8ccdc56, which took 21 min 25 s on 8 cores. Its `signoff run signoff/ovars.toml` ended with SIGNOFF OPEN. An earlier clean-clone run at commit 52c6137, before the tie ring was drawn from ptap1 cells, gave the same figures. The DAC benches (step, walk, switches, supply_order, mid, noise) simulate the extracted netlist of the drawn matrix with every other block from its schematic. signoff labels them "schematic" because the other blocks have no layout, so the source column below gives the real source.
 
 | Row | Limit | Worst | Corner of the worst | Typical | Source |
 |---|---|---|---|---|---|
@@ -134,16 +134,16 @@ Wall-clock time of the slowest run of each bench, printed by scripts/bench_times
 
 | Bench | Time | Corner |
 |---|---|---|
-| walk | 20.2 min | fast_hot |
-| step | 15.3 min | fast_hot |
-| switches | 6.7 min | fast_hot |
-| supply_order | 5.2 min | typical |
-| level_shifter | 4.2 min | typical, vdda 3.0 V |
-| noise | 2.0 min | slow_cold |
-| mid | 1.1 min | slow_cold, one sample |
+| walk | 12.7 min | fast_hot |
+| step | 10.1 min | slow_cold |
+| switches | 6.5 min | fast_hot |
+| supply_order | 4.8 min | fast_hot |
+| level_shifter | 2.7 min | slow_cold, vdda 3.3 V |
+| noise | 1.0 min | slow_cold |
+| mid | 0.7 min | typical, one sample |
 | startup, loop, tgate | under 0.1 min | |
 
-The walk, step, ramp and level_shifter benches set a largest time step, because ngspice otherwise holds every step at the print step (see the failure notes). Run with fewer other runs on the machine, the walk took 12.4 min and the step 9.5 min at fast_hot, and the walk 8.1 min at slow_cold (signoff sim). The walk stays over its budget and stands in the pending list. The 256-code transistor ramp (`make ramp`) has not finished a run yet.
+The walk, step, ramp and level_shifter benches set a largest time step, because ngspice otherwise holds every step at the print step (see the failure notes). Run alone with signoff sim and two or three other runs on the machine, the walk took 12.4 min and the step 9.5 min at fast_hot, and the walk 8.1 min at slow_cold. The walk stays over the 10-minute budget and stands in the pending list, and the step sits at its edge. The whole of CI took 21 min 25 s. The 256-code transistor ramp (`make ramp`) has not finished a run yet.
 
 ## Notes
 
