@@ -91,7 +91,7 @@ scripts/check_rules.py measures two of the kit's rules on the GDS: LU.b over the
 
 ## Crossings
 
-Each block's shortest bench was run once at the crossings of the plan's Corners section by `make crossings` and `make least` (scripts/crossings.py, with the extracted matrix), on the design of commit 52c6137. Every figure holds its row except the level shifter's device voltages, which miss at every case with vdda at 3.3 V or more, as at the sign-off corners.
+Each block's shortest bench was run once at the crossings of the plan's Corners section by scripts/crossings.py, with the same cases and benches that `make crossings` and `make least` now pass to it, on the design of commit 52c6137. The step there simulates the extracted matrix. Every figure holds its row except the level shifter's device voltages, which miss at every case with vdda at 3.3 V or more, as at the sign-off corners.
 
 | Case | ron (kOhm) | close, open (ns) | first gap (ns) | LS VGS (V) | PM (deg) | GBW (MHz) | DC gain (dB) | headroom (mV) | bias unit (uA) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -143,7 +143,7 @@ Wall-clock time of the slowest run of each bench, printed by scripts/bench_times
 | mid | 0.7 min | typical, one sample |
 | startup, loop, tgate | under 0.1 min | |
 
-The walk, step, ramp and level_shifter benches set a largest time step, because ngspice otherwise holds every step at the print step (see the failure notes). Run alone with signoff sim and two or three other runs on the machine, the walk took 12.4 min and the step 9.5 min at fast_hot, and the walk 8.1 min at slow_cold. The walk stays over the 10-minute budget and stands in the pending list, and the step sits at its edge. The whole of CI took 21 min 25 s. The 256-code transistor ramp (`make ramp`) has not finished a run yet.
+The walk, step, ramp and level_shifter benches set a largest time step, because ngspice otherwise holds every step at the print step (see the failure notes). Run by signoff sim with two or three other runs on the machine, the walk took 12.4 min and the step 9.5 min at fast_hot, and the walk 8.1 min at slow_cold. The walk stays over the 10-minute budget and stands in the pending list, and the step sits at its edge. The whole of CI took 21 min 25 s. The 256-code transistor ramp (`make ramp`) has not finished a run yet.
 
 ## Notes
 
