@@ -46,6 +46,18 @@ def enable_overshoot(table):
     return max(float(np.max(table[line] - vdda)) for line in lines)
 
 
+def check_steps(table):
+    """The step must have run: vtap crosses most of the range, and rows 0 and 15 both close."""
+    vtap = table[f"{CORE}vtap"]
+    swing = float(np.max(vtap) - np.min(vtap))
+    if swing < 0.9:
+        raise MeasureError(f"vtap moved only {swing:.3f} V, so the full-scale steps did not happen")
+    high = 0.9 * float(np.max(table["vdda"]))
+    for row in (0, 15):
+        if float(np.max(table[f"{CORE}rsel{row}"])) < high:
+            raise MeasureError(f"row {row} never closed, so the full-scale steps did not happen")
+
+
 def needed_columns():
     names = ["time", "vdda", "vrefn", f"{CORE}vtap"] + [f"{CORE}t{code}" for code in range(1, ROWS * COLUMNS)]
     for index in range(COLUMNS):
@@ -61,6 +73,7 @@ def main():
     table = read_wrdata(data_file(args.file, "switches.dat"), needed_columns())
     if float(np.max(table["vdda"])) < 2.5:
         raise MeasureError("vdda never reaches 2.5 V; the bench did not power the switches")
+    check_steps(table)
     stress, name, when = worst_gate_voltage(table)
     print(f"# worst switch: {name} at {when * 1e9:.2f} ns")
     print(f"switch_vgs_max_v = {stress:.4f}")

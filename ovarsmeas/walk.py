@@ -9,7 +9,7 @@ from .wave import read_wrdata
 
 SAMPLE_WINDOW_S = 5e-9
 EDGE_GUARD_S = 1e-9
-ROUNDING_S = 1e-15  # 50n + 8 x 100n lands a hair past a run that stops at 850n
+ROUNDING_S = 1e-15  # summed edge times land a hair past a run that stops at the last slot's end
 
 
 def code_list(text):

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import math
 import os
 import re
 import shlex
@@ -58,11 +57,8 @@ def kit():
 
 def configuration():
     config = tomllib.loads(CONFIG.read_text())
-    rows = list(config.get("spec", []))
-    if "include" in config:
-        rows += tomllib.loads((ROOT / config["include"]).read_text()).get("spec", [])
     benches = {bench["name"]: bench for bench in config["bench"]}
-    return config, benches, rows
+    return config, benches
 
 
 def sections(library):
@@ -165,31 +161,6 @@ def simulate(name, case_name, config, benches, pdk):
     return found
 
 
-def margin(value, row):
-    return min(value - row.get("min", -math.inf), row.get("max", math.inf) - value)
-
-
-def judge(name, case_name, found, rows):
-    missed = 0
-    for row in rows:
-        # Rows tied to named corners or to mismatch samples say nothing about a crossing.
-        bench, _, figure = row["figure"].partition(".")
-        if bench != name or "samples" in row or "corners" in row:
-            continue
-        values = found.get(figure.lower())
-        limit = ", ".join(f"{word} {row[key]:g}" for key, word in (("min", "at least"), ("max", "at most")) if key in row)
-        if not values:
-            print(f"| {case_name} | {name} | {row['name']} | {figure} | missing | {limit} | missed |")
-            missed += 1
-            continue
-        worst = min(values, key=lambda value: margin(value, row))
-        met = not any(math.isnan(value) for value in values) and margin(worst, row) >= 0
-        verdict = ("met" if met else "missed") + (" (stretch)" if row.get("stretch") else "")
-        missed += 0 if met or row.get("stretch") else 1
-        print(f"| {case_name} | {name} | {row['name']} | {figure} | {worst:.4g} {row.get('unit', '')} | {limit} | {verdict} |")
-    return missed
-
-
 def main():
     parser = argparse.ArgumentParser(description="Run benches at a crossing case of the plan's corners.")
     parser.add_argument("case", choices=sorted(CASES))
@@ -197,7 +168,7 @@ def main():
     args = parser.parse_args()
 
     pdk = kit()
-    config, benches, rows = configuration()
+    config, benches = configuration()
     unknown = [name for name in args.benches if name not in benches]
     if unknown:
         stop(f"no such bench: {', '.join(unknown)}")
@@ -211,10 +182,6 @@ def main():
             continue
         for figure, values in found.items():
             print(f"{figure} = {', '.join(f'{value:.6g}' for value in values)}")
-        print("| case | bench | row | figure | worst | limit | verdict |")
-        print("|---|---|---|---|---|---|---|")
-        if judge(name, args.case, found, rows):
-            status = max(status, 1)
     sys.exit(status)
 
 

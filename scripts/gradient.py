@@ -258,5 +258,6 @@ def main():
     centre_x = np.mean([resistor["x"] for resistor in resistors])
     print(f"along_bow_lsb = {peak_inl(resistors, lambda resistor: resistor['x'], centre_x):.5f}")
 
+
 if __name__ == "__main__":
     main()

@@ -206,24 +206,15 @@ def write_walk(path, codes, stop):
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
 
 
-def test_walk_command_takes_a_run_that_stops_at_the_last_edge(tmp_path):
+@pytest.mark.parametrize("stop, passes", [(850e-9, True), (849e-9, False)])
+def test_walk_command_needs_the_run_to_reach_the_last_edge(tmp_path, stop, passes):
     codes = [0, 63, 64, 127, 128, 191, 192, 255]
     path = tmp_path / "walk.dat"
-    write_walk(path, codes, 850e-9)
+    write_walk(path, codes, stop)
     result = run_module("ovarsmeas.walk", str(path), "--first-edge", "50n", "--period", "100n",
                         "--codes", ",".join(map(str, codes)))
-    assert result.returncode == 0, result.stderr
-    assert "error_max_lsb = 0.0000" in result.stdout
-
-
-def test_walk_command_fails_on_a_run_that_stops_short(tmp_path):
-    codes = [0, 63, 64, 127, 128, 191, 192, 255]
-    path = tmp_path / "walk.dat"
-    write_walk(path, codes, 849e-9)
-    result = run_module("ovarsmeas.walk", str(path), "--first-edge", "50n", "--period", "100n",
-                        "--codes", ",".join(map(str, codes)))
-    assert result.returncode != 0
-    assert "error_max_lsb" not in result.stdout
+    assert (result.returncode == 0) == passes, result.stderr
+    assert ("error_max_lsb = 0.0000" in result.stdout) == passes
 
 
 def test_ramp_command_finds_injected_step(tmp_path):

@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 
 
 def write_table(columns, rows=5):
-    """A quiet DAC at code 0 with vdda at 3.6 V: every tap on the ladder, enables at their rails."""
+    """A DAC with vdda at 3.6 V stepping from code 0 to 255 and back, every tap on the ladder."""
     table = {}
     for name in columns:
         if name == "time":
@@ -28,6 +28,11 @@ def write_table(columns, rows=5):
             table[name] = np.full(rows, 0.3 + code / 256)
         else:
             table[name] = np.full(rows, 0.8)
+
+    # one full-scale step up and down: row 0 closed first, then row 15
+    table["xdut.xcore.vtap"] = np.where(np.arange(rows) == 2, 1.3, 0.3)
+    table["xdut.xcore.rsel0"][0] = 3.6
+    table["xdut.xcore.rsel15"][2] = 3.6
     return table
 
 
@@ -48,7 +53,7 @@ def figures(output):
     return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in output.splitlines() if " = " in line}
 
 
-def test_quiet_array_reads_vdda_minus_lowest_tap(tmp_path):
+def test_clean_step_reads_vdda_minus_lowest_tap(tmp_path):
     path = tmp_path / "switches.dat"
     save(path, write_table(needed_columns()))
     result = measure(path)
@@ -84,4 +89,22 @@ def test_truncated_file_fails(tmp_path):
     save(path, write_table(needed_columns()))
     text = path.read_text().splitlines()
     path.write_text("\n".join(text[:-1] + [text[-1][: len(text[-1]) // 2]]) + "\n")
+    assert measure(path).returncode != 0
+
+
+def test_array_that_never_stepped_fails(tmp_path):
+    path = tmp_path / "switches.dat"
+    table = write_table(needed_columns())
+    table["xdut.xcore.vtap"] = np.full(len(table["time"]), 0.3)
+    save(path, table)
+    result = measure(path)
+    assert result.returncode != 0
+    assert "switch_vgs_max_v" not in result.stdout
+
+
+def test_row_that_never_closed_fails(tmp_path):
+    path = tmp_path / "switches.dat"
+    table = write_table(needed_columns())
+    table["xdut.xcore.rsel15"][:] = 0.0
+    save(path, table)
     assert measure(path).returncode != 0
