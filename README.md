@@ -37,7 +37,7 @@ The figures below come from one run of `.ci/run` in a clean clone with an empty 
 
 The typical figures are from the same run's typical corner (spec/values.csv). A 200-sample run of the code-128 error at typical (`make mid200`, an earlier design with the schematic matrix) gave a sigma of 0.33 LSB.
 
-The budgets of the plan are project rows. In the same run every one is met except the device voltages of the level shifter (R9) and of the switches (R16):
+The budgets of the plan are project rows. In the same run every one is met except the device voltages of the level shifter (R9) and of the switches (R16). The buffer, bias, switch and level shifter rows come from block benches on schematics. The output-stage current, the power-up rows and the two switch-voltage rows come from DAC benches, which are schematic with extracted matrix.
 
 | Project row | Bound | Worst | Where |
 |---|---|---|---|
@@ -57,7 +57,7 @@ The budgets of the plan are project rows. In the same run every one is met excep
 | worst transient switch VGS through a full-scale step | at most 3.3 V | 3.54 V | fast_hot, missed, pending |
 | enable rise above vdda through the same step | at most 0 mV | 25.6 mV | fast_hot, missed, pending |
 
-The switches are sized at the shortest lengths that the kit's process specification rates for 3.3 V (NMOS 3u/0.6u, PMOS 1u/0.5u). An .ac run of the bare switches (signoff sim of a scratch bench, not kept) gave 41.6 fF of devices on a column bus, to which the 40 fF wire estimate adds, and 156 fF of NMOS gates on an enable line at typical (161 fF at fast_hot), to which 30 fF of wire adds.
+The switches are sized at the shortest lengths that the kit's process specification rates for 3.3 V (NMOS 3u/0.6u, PMOS 1u/0.5u). An .ac run of the bare switch schematics (signoff sim of a scratch bench, not kept) gave 41.6 fF of devices on a column bus, to which the 40 fF wire estimate adds, and 156 fF of NMOS gates on an enable line at typical (161 fF at fast_hot), to which 30 fF of wire adds.
 
 ## Drawn matrix
 
@@ -148,6 +148,6 @@ The walk, step, ramp and level_shifter benches set a largest time step, because 
 ## Notes
 
 - Settling, the endpoint-fit error and DNL/INL are measured by the package ovarsmeas from waveforms that ngspice writes. It refuses a settling figure unless the output moved by 250 LSB and ended within 8 LSB of the ideal tap.
-- The noise figure is from .noise at code 128 with the enables held by tie cells. A single rppd unit gives 4.06 nV/rtHz against 4.07 nV/rtHz for 4kTR in .noise, so the poly resistors do make noise there.
+- The noise figure is from .noise at code 128 with the enables held by tie cells. A single rppd unit gave 4.06 nV/rtHz against 4.07 nV/rtHz for 4kTR in a scratch .noise run of its schematic at typical, so the poly resistors do make noise there.
 - Junction areas and perimeters are written on every MOS of our own cells with the kit's formula.
 - doc/design_review.rst keeps the review cases and what covers them, and doc/failures.md the design failures met so far.
