@@ -143,7 +143,7 @@ Wall-clock time of the slowest run of each bench, printed by scripts/bench_times
 | mid | 0.7 min | typical, one sample |
 | startup, loop, tgate | under 0.1 min | |
 
-The walk, step, ramp and level_shifter benches set a largest time step, because ngspice otherwise holds every step at the print step (see the failure notes). Run by signoff sim with two or three other runs on the machine, the walk took 12.4 min and the step 9.5 min at fast_hot, and the walk 8.1 min at slow_cold. The walk stays over the 10-minute budget and stands in the pending list, and the step sits at its edge. The whole of CI took 21 min 25 s. The 256-code transistor ramp (`make ramp`) has not finished a run yet.
+The walk, step, ramp and level_shifter benches set a largest time step, because ngspice otherwise holds every step at the print step (see the failure notes). Run by signoff sim with two or three other runs on the machine, the walk took 12.4 min and the step 9.5 min at fast_hot, and the walk 8.1 min at slow_cold. The walk stays over the 10-minute budget and stands in the pending list, and the step sits at its edge. The whole of CI took 21 min 25 s. A later clean-clone run of `.ci/run` at commit d260ab8, on a machine of the same kind after a restart, gave the same figures but took 34 min 37 s, over the 30-minute aim: every bench ran 1.5 to 2 times longer (walk 23.1 min at fast_hot, step 19.9 min at slow_cold, switches 7.4 min, supply_order 6.3 min). The circuit and benches did not change between the two runs, and the cause of the slower runs was not looked into. The 256-code transistor ramp (`make ramp`) has not finished a run yet.
 
 ## Notes
 
