@@ -3,6 +3,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+import pytest
 
 from ovarsmeas.switches import needed_columns
 
@@ -74,16 +75,6 @@ def test_dip_on_a_bus_and_overshoot_on_an_enable_are_found(tmp_path):
     assert abs(found["enable_above_vdda_mv"] - 40.0) < 1e-3
 
 
-def test_missing_enable_fails(tmp_path):
-    path = tmp_path / "switches.dat"
-    table = write_table(needed_columns())
-    del table["xdut.xcore.rsel_b9"]
-    save(path, table)
-    result = measure(path)
-    assert result.returncode != 0
-    assert "switch_vgs_max_v" not in result.stdout
-
-
 def test_truncated_file_fails(tmp_path):
     path = tmp_path / "switches.dat"
     save(path, write_table(needed_columns()))
@@ -92,19 +83,25 @@ def test_truncated_file_fails(tmp_path):
     assert measure(path).returncode != 0
 
 
-def test_array_that_never_stepped_fails(tmp_path):
+def drop_enable(table):
+    del table["xdut.xcore.rsel_b9"]
+
+
+def hold_vtap(table):
+    table["xdut.xcore.vtap"] = np.full(len(table["time"]), 0.3)
+
+
+def keep_row_open(table):
+    table["xdut.xcore.rsel15"][:] = 0.0
+
+
+@pytest.mark.parametrize("spoil", [drop_enable, hold_vtap, keep_row_open],
+                         ids=["missing_enable", "array_never_stepped", "row_never_closed"])
+def test_spoilt_run_gives_no_figure(tmp_path, spoil):
     path = tmp_path / "switches.dat"
     table = write_table(needed_columns())
-    table["xdut.xcore.vtap"] = np.full(len(table["time"]), 0.3)
+    spoil(table)
     save(path, table)
     result = measure(path)
     assert result.returncode != 0
     assert "switch_vgs_max_v" not in result.stdout
-
-
-def test_row_that_never_closed_fails(tmp_path):
-    path = tmp_path / "switches.dat"
-    table = write_table(needed_columns())
-    table["xdut.xcore.rsel15"][:] = 0.0
-    save(path, table)
-    assert measure(path).returncode != 0
