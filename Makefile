@@ -40,11 +40,13 @@ step: all
 # TESTS
 # The two configurations run side by side. signoff run refuses the locked matrix rows (see
 # signoff/pending), so signoff sim of the matrix bench at each corner is printed after them.
+# The crossing cases run outside CI, so signoff/crossings.toml is only validated here.
 MATRIX_CORNERS := typical slow_cold fast_hot
 
 test: all
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) rules
+	signoff validate signoff/crossings.toml
 	status=0; \
 	signoff run signoff/ovars_matrix.toml > build/ovars_matrix.log 2>&1 & matrix=$$!; \
 	signoff run signoff/ovars.toml || status=$$?; \
@@ -60,17 +62,14 @@ test: all
 ramp: all
 	signoff sim signoff/ovars.toml ramp --corner typical
 
-least: all
-	signoff extract signoff/ovars.toml ovars_matrix
-	$(PYTHON) scripts/crossings.py least loop step
+# The crossing cases are corners of signoff/crossings.toml.
+CROSSINGS := least,ss_hot_low,ff_hot_low,ss_cold_ls,sf_typ,fs_typ,ss_bcs,ff_wcs
 
-CROSSINGS := least ss_hot_low ff_hot_low ss_cold_ls sf_typ fs_typ ss_bcs ff_wcs
+least: all
+	signoff sim signoff/crossings.toml loop step --corner least --out build/signoff/least
 
 crossings: all
-	signoff extract signoff/ovars.toml ovars_matrix
-	status=0; for case in $(CROSSINGS); do \
-	  $(PYTHON) scripts/crossings.py $$case tgate level_shifter loop startup || status=1; \
-	done; exit $$status
+	signoff sim signoff/crossings.toml tgate level_shifter loop startup --corner $(CROSSINGS) --out build/signoff/crossings
 
 mid200: all
 	signoff sim signoff/ovars.toml mid --corner typical --samples 200

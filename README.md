@@ -91,20 +91,26 @@ scripts/check_rules.py measures two of the kit's rules on the GDS: LU.b over the
 
 ## Crossings
 
-Each block's shortest bench was run once at the crossings of the plan's Corners section by scripts/crossings.py, with the same cases and benches that `make crossings` and `make least` now pass to it, on the design of commit 52c6137. The step there simulates the extracted matrix. Every figure holds its row except the level shifter's device voltages, which miss at every case with vdda at 3.3 V or more, as at the sign-off corners.
+signoff/crossings.toml includes the sign-off configuration and adds the crossing cases of the plan's Corners section as corners of their own, so `signoff sim` runs the benches there with the netlists and options of sign-off. On 2026-12-24, on the circuits and benches of commit 529c205, `make crossings` ran the tgate, level_shifter, loop and startup benches at every case on the blocks' schematics, and `make least` ran the loop bench and the step at the least-current case, the step with the extracted matrix. Rows that sweep vdd or temperature keep their sweep at every case, so the switch on-resistance below is the worse of -20 C and 85 C, and the level shifter figures are the worst over vdda of 3.0, 3.3 and 3.6 V. signoff sim judged every row met at every case except the level shifter's device voltages at vdda of 3.3 V or more, as at the sign-off corners, so `make crossings` ends with an error.
 
-| Case | ron (kOhm) | close, open (ns) | first gap (ns) | LS VGS (V) | PM (deg) | GBW (MHz) | DC gain (dB) | headroom (mV) | bias unit (uA) |
+| Case | ron (kOhm) | close, open (ns) | first gap (ns) | LS VGS at vdda 3.0, 3.3, 3.6 V (V) | PM (deg) | GBW (MHz) | DC gain (dB) | headroom (mV) | bias unit (uA) |
 |---|---|---|---|---|---|---|---|---|---|
-| least: ff, -20 C, 3.0 V, 1.08 V, wcs | 1.11 | 2.34, 0.54 | 1.55 | 3.22 | 72.4 | 36.7 | 77.1 | 179 | 7.16 |
-| ss, 85 C, 3.0 V, 1.08 V | 2.27 | 2.74, 0.89 | 1.63 | 3.21 | 71.6 | 38.2 | 71.7 | 126 | 11.9 |
-| ff, 85 C, 3.0 V, 1.08 V | 1.73 | 2.43, 0.60 | 1.57 | 3.23 | 69.9 | 38.5 | 71.8 | 130 | 11.5 |
-| ss, -20 C, vdda 3.6 V, vddl 1.08 V | 0.87 | 2.49, 0.84 | 1.45 | 3.79, missed | 69.9 | 41.0 | 76.2 | 171 | 8.88 |
-| sf, 27 C, 3.3 V, 1.2 V | 1.25 | 2.36, 0.58 | 1.57 | 3.53, missed | 69.6 | 40.2 | 74.3 | 154 | 9.90 |
-| fs, 27 C, 3.3 V, 1.2 V | 1.13 | 2.24, 0.56 | 1.39 | 3.56, missed | 70.5 | 40.0 | 74.7 | 154 | 10.2 |
-| ss, 27 C, 3.3 V, 1.2 V, bcs | 1.32 | 2.29, 0.69 | 1.37 | 3.54, missed | 66.3 | 44.6 | 73.5 | 146 | 12.2 |
-| ff, 27 C, 3.3 V, 1.2 V, wcs | 1.06 | 2.36, 0.48 | 1.59 | 3.56, missed | 73.3 | 36.6 | 75.5 | 160 | 8.41 |
+| least: ff, -20 C, 3.0 V, 1.08 V, wcs | 1.73 | 2.34, 0.54 | 1.55 | 3.22, 3.52, 3.81 | 72.4 | 36.7 | 77.0 | 179 | 7.16 |
+| ss, 85 C, 3.0 V, 1.08 V | 2.27 | 2.74, 0.89 | 1.57 | 3.20, 3.50, 3.80 | 71.6 | 38.2 | 71.6 | 126 | 11.90 |
+| ff, 85 C, 3.0 V, 1.08 V | 1.73 | 2.43, 0.60 | 1.54 | 3.23, 3.52, 3.82 | 69.8 | 38.5 | 71.8 | 130 | 11.51 |
+| ss, -20 C, vdda 3.6 V, vddl 1.08 V | 1.36 | 2.50, 0.84 | 1.45 | 3.19, 3.49, 3.79 | 69.9 | 41.0 | 76.2 | 171 | 8.88 |
+| sf, 27 C, 3.3 V, 1.2 V | 1.58 | 2.38, 0.58 | 1.56 | 3.24, 3.53, 3.83 | 69.6 | 40.2 | 74.3 | 153 | 9.90 |
+| fs, 27 C, 3.3 V, 1.2 V | 1.43 | 2.27, 0.57 | 1.38 | 3.27, 3.56, 3.86 | 70.5 | 40.0 | 74.7 | 154 | 10.15 |
+| ss, 27 C, 3.3 V, 1.2 V, bcs | 1.67 | 2.31, 0.69 | 1.35 | 3.24, 3.54, 3.84 | 66.3 | 44.6 | 73.5 | 146 | 12.23 |
+| ff, 27 C, 3.3 V, 1.2 V, wcs | 1.35 | 2.38, 0.48 | 1.59 | 3.26, 3.56, 3.85 | 73.3 | 36.6 | 75.5 | 160 | 8.41 |
 
-At every case the bias start-up error stays below 0.001 %, the start-up injector draws at most 0.0023 nA, the level shifter idles at most at 7.3 nA, and its enables stay within 1.1 mV above vdda and 1.7 mV below vss. The full-scale step at the least-current case settles in 49.2 ns rising and 46.0 ns falling, with at least 30.7 uA in the output stage.
+At every case, signoff sim gave the following:
+- the bias start-up error stays below 0.001 %;
+- the start-up injector draws at most 0.0023 nA;
+- the level shifter idles at most at 7.46 nA;
+- its enables stay within 1.12 mV above vdda and 1.73 mV below vss (printed by the level_shifter bench, no row).
+
+The full-scale step at the least-current case settles in 49.2 ns rising and 46.0 ns falling, with at least 30.7 uA in the output stage. signoff/crossings.toml replaces a runner of our own that wrote its own decks. On commit 52c6137 that runner gave figures that differ from these by at most about 0.05 in the table's units at the points that both ran (compared by hand for the least, ss_hot_low and ff_hot_low cases), and the same least-current step.
 
 ## Commands
 
@@ -113,8 +119,8 @@ At every case the bias start-up error stays below 0.001 %, the start-up injector
 | `make step` | builds the generated netlists, the logic and the matrix GDS, then runs the full-scale step at typical and prints its settling times |
 | `make test` | the test command: the measurement and rule tests, the own rule script on the matrix, `signoff run` of both configurations side by side, the matrix bench at each corner, the bench times and the pending list |
 | `make rules` | LU.b and wide-metal spacing on the drawn matrix (scripts/check_rules.py) |
-| `make least` | the loop and step benches at the least-current case (outside CI) |
-| `make crossings` | the tgate, level_shifter, loop and startup benches at every crossing case (outside CI) |
+| `make least` | the loop and step benches at the least-current case, a corner of signoff/crossings.toml (outside CI) |
+| `make crossings` | the tgate, level_shifter, loop and startup benches at every crossing case of signoff/crossings.toml (outside CI); it fails while the level shifter's device voltages miss |
 | `make ramp` | the full 256-code transistor ramp at typical (outside CI) |
 | `make mid200` | 200 mismatch samples of the code-128 error at typical (outside CI) |
 
