@@ -21,6 +21,8 @@ vdrive drive 0 dc 0 ac 1
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 
 foreach level 0.3 0.8 1.3
   alter vlevel dc=$level
@@ -62,6 +64,9 @@ foreach level 0.3 0.8 1.3
   let phase_margin_deg = 180 + loop_phase_deg
   let gbw_mhz = unity_gain_hz/1e6
   let dc_gain_db = loop_db[0]
+  if $level = 0.8
+    wrdata loop.dat loop_db loop_phase
+  end
   echo phase_margin_deg = $&phase_margin_deg
   echo gbw_mhz = $&gbw_mhz
   echo dc_gain_db = $&dc_gain_db

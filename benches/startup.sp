@@ -22,6 +22,8 @@ vsink sink 0 dc 1.5 pwl(0 0 1u 1.5)
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 
 * RUNNING STATE AT FULL SUPPLY
 op
@@ -39,6 +41,7 @@ if current_at_3us < 0
   echo "ERROR: no bias current at 3 us"
   quit 1
 end
+wrdata startup.dat i(vammeter) v(vdda)
 
 * FIGURES
 setplot op1

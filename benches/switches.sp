@@ -16,9 +16,12 @@ Rrefn vrefn_src vrefn 10
 
 * CLOCK, RESET AND CODE
 * Code edges at 150 ns (255 taken) and 250 ns (0 taken).
-Vclk clk_src 0 PULSE(0 {vddl} 49.75n 0.5n 0.5n 49.5n 100n)
+* The reset is let go through two flip-flops, so two start-up edges at 20 and 35 ns come
+* ahead of the first code edge at 50 ns.
+Vstart clk_start 0 PWL(0 0 19.75n 0 20.25n {vddl} 24.75n {vddl} 25.25n 0 34.75n 0 35.25n {vddl} 39.75n {vddl} 40.25n 0)
+Vclk clk_src clk_start PULSE(0 {vddl} 49.75n 0.5n 0.5n 49.5n 100n)
 Rclk clk_src clk 100
-Vrst rst_src 0 PWL(0 0 20n 0 20.5n {vddl})
+Vrst rst_src 0 PWL(0 0 10n 0 10.5n {vddl})
 Rrst rst_src rst_n 100
 Vcode code_src 0 PWL(0 0 100n 0 100.5n {vddl} 200n {vddl} 200.5n 0)
 Rd0 code_src d0 100

@@ -16,9 +16,12 @@ Rrefn vrefn_src vrefn 10
 
 * CLOCK, RESET AND CODE
 * Code k of the walk is applied at k x 100 ns and taken at the edge 50 ns later.
-Vclk clk_src 0 PULSE(0 {vddl} 49.75n 0.5n 0.5n 49.5n 100n)
+* The reset is let go through two flip-flops, so two start-up edges at 20 and 35 ns come
+* ahead of the first code edge at 50 ns.
+Vstart clk_start 0 PWL(0 0 19.75n 0 20.25n {vddl} 24.75n {vddl} 25.25n 0 34.75n 0 35.25n {vddl} 39.75n {vddl} 40.25n 0)
+Vclk clk_src clk_start PULSE(0 {vddl} 49.75n 0.5n 0.5n 49.5n 100n)
 Rclk clk_src clk 100
-Vrst rst_src 0 PWL(0 0 20n 0 20.5n {vddl})
+Vrst rst_src 0 PWL(0 0 10n 0 10.5n {vddl})
 Rrst rst_src rst_n 100
 Vd0 d0_src 0 PWL(0n 0 100n 0 100.5n {vddl} 200n {vddl} 200.5n 0 300n 0 300.5n {vddl} 400n {vddl} 400.5n 0 500n 0 500.5n {vddl} 600n {vddl} 600.5n 0 700n 0 700.5n {vddl} 800n {vddl} 800.5n 0 900n 0 900.5n {vddl} 1000n {vddl} 1000.5n 0 1100n 0 1100.5n {vddl} 1200n {vddl} 1200.5n 0 1300n 0 1300.5n {vddl} 1400n {vddl} 1400.5n 0 1500n 0 1500.5n {vddl} 1700n {vddl} 1700.5n 0 1800n 0 1800.5n {vddl} 1900n {vddl} 1900.5n 0 2000n 0 2000.5n {vddl} 2100n {vddl} 2100.5n 0)
 Rd0 d0_src d0 100
