@@ -1,7 +1,7 @@
 PYTHON ?= python3
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
-.PHONY: all circuits rules logic step test ramp mid200 least crossings clean
+.PHONY: all circuits rules logic step test ramp mid200 least crossings datasheet clean
 
 all: circuits logic build/gds/ovars_matrix.gds
 
@@ -73,6 +73,11 @@ crossings: all
 
 mid200: all
 	signoff sim signoff/ovars.toml mid --corner typical --samples 200
+
+# DATASHEET
+# Reads the output of the last signoff run of both configurations. RUN names that run.
+datasheet:
+	$(PYTHON) scripts/datasheet.py --run-name "$(RUN)"
 
 clean:
 	rm -rf build

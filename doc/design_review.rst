@@ -110,8 +110,8 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - R18
      - moderate
      - A reset released near a clock edge can leave row 0 closed while another row closes.
-     - Reset released through two flip-flops on clk; recovery and removal slack from the flow.
-     - Not built yet.
+     - rst_n still asserts at once but is released through two flip-flops on clk, so the register leaves reset on a clock edge of its own.
+     - The logic bench releases rst_n at 13 offsets around a clock edge, from 20 ns before to 49 ns after, on the RTL and on the gate netlist in Icarus. It fails on any X or Z, on a second row or column line, or on a code other than 0 before the third edge. Icarus ignores the cells' timing checks, so the gate run shows the order of events, not a recovery violation. The flow bench prints recovery and removal slack at the slow and fast corners, bounded at 0 by the project rows logic_recovery and logic_removal.
    * - R19
      - minor
      - signoff labels a bench schematic while any of its cells has no layout, so the DAC benches with the extracted matrix cannot carry the right label.

@@ -7,13 +7,16 @@ from pathlib import Path
 def main():
     spec = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/ovars/spec")
     runs = []
-    for deck in spec.glob("*/*/run.sp"):
-        log = deck.with_name("run.log")
+    # A deck run starts when its run.sp is written, a command run when its command line is.
+    starts = [(deck, "run.log") for deck in spec.glob("*/*/run.sp")]
+    starts += [(command, "command.log") for command in spec.glob("*/*/command.log.cmd")]
+    for start, log_name in starts:
+        log = start.with_name(log_name)
         if not log.is_file():
-            print(f"{deck.parent}: no run.log", file=sys.stderr)
+            print(f"{start.parent}: no {log_name}", file=sys.stderr)
             sys.exit(1)
-        bench, corner = deck.parent.parent.name, deck.parent.name
-        runs.append((log.stat().st_mtime - deck.stat().st_mtime, bench, corner))
+        bench, corner = start.parent.parent.name, start.parent.name
+        runs.append((log.stat().st_mtime - start.stat().st_mtime, bench, corner))
     if not runs:
         print(f"no bench runs under {spec}", file=sys.stderr)
         sys.exit(1)
