@@ -60,23 +60,23 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - R10
      - moderate
      - A model with no delay and tau = 1/(2 pi GBW) misses the logic and level-shifter delay and overstates the tail.
-     - The model takes a measured delay and a time constant fitted to a transistor step.
-     - Row model_agreement. Not built yet.
+     - The model takes its delay from a bench of the logic and one loaded level shifter, and its slew rates, v_lin and tau from a step of the buffer alone behind the tap source impedance, tau fitted to the tail. No parameter comes from the whole-DAC step.
+     - Row model_agreement (agreement bench at typical).
    * - S1
      - moderate
      - Shunts with the unit's 1 % sigma give a 3-sigma endpoint-fit error of about 0.9 LSB at code 128, three times the random INL budget.
      - Shunts get their own budget of 0.3 % sigma. Each is 3.3u x 12.45u (0.27 % sigma from an .op of 300 instances with the PDK mismatch library, a scratch run that is not kept in the project), eleven times the unit's area.
-     - Rows dnl and inl. Not built yet (they need the model).
+     - Rows dnl and inl, through the model with the matrix mismatch, at every corner with 10 samples.
    * - S2
      - moderate
      - Signed error figures let a bias that reached 40 % of its current (-60) and a model that is 30 % fast pass a lone maximum of 10.
      - Both errors are absolute percentages. The final bias current is taken from a separate .op at full vdda.
-     - startup bench prints bias_error_pct as a magnitude. The agreement figure is not built yet and must follow the same rule.
+     - startup bench prints bias_error_pct as a magnitude. The agreement bench takes the rise and fall errors each as an absolute percentage of the transistor figure and prints the larger.
    * - R11
      - serious
      - The model-moving fault doubles one shunt in the matrix generator, but a layout drawn with its own sizes would keep the extracted tap voltages unchanged, so the fault could never be caught.
      - The layout script imports the unit and shunt sizes from the matrix generator, so a slip there reaches the GDS, the extracted netlist and the model while LVS still matches.
-     - A copy with shunt 7 doubled in length gave a matrix DNL of 0.79 to 0.82 LSB (signoff sim of the matrix bench at typical, 10 samples, on the extracted layout). The [[fault]] on spec:dnl is not built yet, because that row needs the model.
+     - The [[fault]] double_shunt patches the generator, remakes the netlist and the GDS, and must fail spec:dnl through the model at every corner.
    * - R12
      - serious
      - The planned centre-out order gives a peak partial sum of segment offsets of 32 pitches at node 8, as large as the plain order.
@@ -90,8 +90,8 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - R14
      - moderate
      - The walk at slow_cold was the critical path of CI at 25 minutes, and the drawn matrix adds its build, extraction and configuration.
-     - ngspice pinned every time step at the 0.1 ns print step, because the benches gave no largest step. The walk now allows 2 ns and the step 0.2 ns. The two configurations run side by side. The walk still takes about 12 min at fast_hot, over the 10-minute budget (pending).
-     - Bench times printed at the end of make test, recorded in the README.
+     - ngspice pinned every time step at the 0.1 ns print step, because the benches gave no largest step. The walk now allows 2 ns and the step 0.2 ns. The two configurations run side by side, the model bench is static apart from a short buffer step (about 6 s a run), and the flow runs beside the benches. The walk still takes about 12 min at fast_hot under signoff sim, over its 10-minute budget (pending), and the clean-clone CI run at 5615401 took 46 min 52 s, over the 30-minute aim.
+     - Bench times printed at the end of make test, command benches included, recorded in the README.
    * - R15
      - moderate
      - Matrix rows with samples and no corners would run at typical only.
@@ -115,5 +115,5 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - R19
      - minor
      - signoff labels a bench schematic while any of its cells has no layout, so the DAC benches with the extracted matrix cannot carry the right label.
-     - The datasheet script labels the DAC benches from the configuration's layout keys. Until it exists, the README gives the source of each figure.
-     - Not built yet (the datasheet).
+     - The datasheet script labels each bench from the configuration's layout keys: a deck that instantiates a drawn cell is "schematic with extracted matrix".
+     - tests/test_datasheet.py, and the source column of the datasheet.

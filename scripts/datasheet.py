@@ -111,7 +111,7 @@ def figure_table(config, values, sources, pending):
     for row in config["spec"]:
         name = row["name"]
         bench = row["figure"].split(".")[0]
-        about = row.get("about", name.replace("_", " ")).removeprefix("Project row: ").replace("|", "\\|")
+        about = row.get("about", name.removesuffix("_stretch").replace("_", " ")).removeprefix("Project row: ").replace("|", "\\|")
         kind = "stretch" if row.get("stretch") or name.endswith("_stretch") else ("project" if row.get("about", "").startswith("Project row") else "")
         label = f"{about} ({kind})" if kind else about
         found = values.get(name, [])
@@ -123,7 +123,7 @@ def figure_table(config, values, sources, pending):
         typical = [value for where, value, _ in found if where.startswith("typical")]
         low, high = min(numbers), max(numbers)
         met = ("min" not in row or low >= row["min"]) and ("max" not in row or high <= row["max"])
-        status = "met" if met else "missed, " + pending.get(name, "not listed as pending")
+        status = "met" if met else ("missed, listed as pending" if name in pending else "missed")
         typical_text = number(typical[0]) if len(typical) == 1 else (f"{number(min(typical))} to {number(max(typical))}" if typical else "")
         lines.append(
             f"| {label} | {limit_text(row)} | {number(low)} | {typical_text} | {number(high)} | {found[0][2]} | {sources.get(bench, '')} | {status} |"
@@ -165,7 +165,7 @@ def plot_corners(run, bench, x, y, labels, out):
     axis.grid(True, alpha=0.3)
     axis.legend()
     fig.tight_layout()
-    fig.savefig(out, dpi=100)
+    fig.savefig(out, dpi=80)
     plt.close(fig)
 
 
@@ -191,7 +191,7 @@ def plot_loop(run, out):
     phase.set_ylabel("loop phase (deg)", color="tab:red")
     gain.set_title("Buffer loop gain, output at 0.8 V, 2 pF, typical")
     fig.tight_layout()
-    fig.savefig(out, dpi=100)
+    fig.savefig(out, dpi=80)
     plt.close(fig)
 
 
@@ -200,18 +200,20 @@ def plot_linearity(run, out):
     if not files:
         raise SystemExit(f"no model_ramp.dat of the typical corner under {run / 'spec' / 'model'}")
     fig, (dnl_axis, inl_axis) = plt.subplots(2, 1, figsize=(6.0, 4.2), sharex=True)
+    dnls = []
     for path in files:
         dnl, inl = dnl_inl(ramp_values(path))
-        dnl_axis.plot(np.arange(1, 256), dnl, linewidth=0.6)
+        dnls.append(dnl)
         inl_axis.plot(np.arange(256), inl, linewidth=0.6)
-    dnl_axis.set_ylabel("DNL (LSB)")
+    dnl_axis.fill_between(np.arange(1, 256), np.min(dnls, axis=0), np.max(dnls, axis=0), step="mid", alpha=0.6)
+    dnl_axis.set_ylabel("DNL span (LSB)")
     inl_axis.set_ylabel("INL (LSB)")
     inl_axis.set_xlabel("code")
     dnl_axis.set_title(f"Model with matrix mismatch, typical, {len(files)} samples")
     for axis in (dnl_axis, inl_axis):
         axis.grid(True, alpha=0.3)
     fig.tight_layout()
-    fig.savefig(out, dpi=100)
+    fig.savefig(out, dpi=80)
     plt.close(fig)
 
 

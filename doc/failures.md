@@ -44,3 +44,12 @@ Each note gives what failed, why, and what changed. Figures are from scratch run
 - **Noise analysis aborted with a convergence error.** The noise bench's input source had no AC value, and ngspice reports that as "Too many iterations without convergence" on this circuit. Vrefp now carries ac 1, which leaves the output noise unchanged.
 - **Every enable counted as closed in supply_order.** A `>` inside a `let` line of the control section is taken as output redirection, so the comparison was never made. The bench uses `gt`, `lt` and `and`.
 - **Walk over its 10-minute budget.** With every block in transistors the 22-code walk took 17 min 9 s at typical, 19 min 51 s at fast_hot and 26 min 27 s at slow_cold (signoff sim, one corner each, with other runs sharing the machine). Three attempts are recorded above: the default reltol (4.6 times faster than 1e-4), KLU (slower) and a 1 ns print step, which did not help. The fourth attempt found the cause. ngspice caps its time step at the print step when the tran line gives no largest step, so the walk ran at 0.1 ns steps throughout (23,790 time points at typical, 1091 s, most of it in device evaluation). With a largest step of 2 ns the walk took 325 s at slow_cold (3,311 points) and gave 0.0222 LSB there. At typical a 5 ns largest step gave the same power as the 0.1 ns run (1.709 mW against 1.710 mW), but fewer than two points in the 5 ns window that each code is judged on, so 2 ns was taken. The step now allows 0.2 ns, which gave settling times within 0.02 ns of the 0.1 ns run at typical in two thirds of the time; 0.5 ns and 1 ns moved the rise by 0.19 ns and 1.0 ns. With the extracted matrix and the resized level shifter the walk then took 12.4 min at fast_hot (signoff sim, three other runs on the machine). A fifth attempt split its codes over two benches that run side by side, each with its own endpoints: the 16 codes over every row and column line took 9.8 min at fast_hot, and the other six with 0 and 255 gave code 191 21.5 LSB low. The row-8 flip-flop of the transistor logic kept its 1 at the 191 edge, so rows 8 and 11 were both closed. The same deck with a 0.2 ns largest step cleared row 8 correctly, so the fault is the solver's 2 ns step at fast_hot, not the circuit. The split was dropped. The 22-code walk at 2 ns gave every code within 0.03 LSB at all three corners, and a flip-flop that the solver mishandles shows up as a code tens of LSB away, which fails the function rows rather than passing them. The walk stays over its budget at fast_hot and is listed as pending.
+
+## Logic
+
+- **Codes lost after the reset change.** Once rst_n was released through two flip-flops, the register left reset only after the clock edge at 150 ns, so the switches, walk and ramp benches, which take their first code there, lost it. The benches now release rst_n at 10 ns and add two start-up clock edges at 20 and 35 ns through a second source in series with the clock. The walk at typical gave the same error and power as before (0.0161 LSB, 1.719 mW, signoff sim).
+
+## Model
+
+- **One exponential does not follow the buffer's tail.** The buffer-alone step rings with a period of about 11 ns and pauses near 54 mV and 7 mV of error before it enters the band, so a straight fit to the logarithm of the error depends on where it starts. tau is fitted instead to the times at which the error last leaves each level from 20 mV down to 1 mV, with one slope shared by both steps. The slew-plus-exponential model then settles 3.5 % early on the rise and 2.5 % late on the fall against the buffer-alone step it was fitted to.
+- **Falling slew at slow_cold below the plan.** The buffer-alone step gave 47.8 V/us falling (74 V/us rising) at slow_cold, against the plan's 50 V/us, which was set for the least-current case. The full-scale step still settles in 46.8 ns falling at slow_cold, so nothing was changed.
