@@ -26,7 +26,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - serious
      - A 48-code walk of the whole DAC would take 18 to 54 minutes a corner.
      - The walk has 22 codes. A full 256-code ramp is a make target.
-     - Bench times from the CI log in the README. make ramp.
+     - Bench times from the CI log in the README. make ramp, recorded in the README (peak DNL 0.0004 LSB and INL 0.0064 LSB at typical with no mismatch, 3 h 14 min).
    * - R4
      - serious
      - A DAC whose level shifters never flip reads 0 ns of settling. A start-up that never turns off hides in both the final and the measured bias current.

@@ -35,6 +35,7 @@ The figures below come from one run of `.ci/run` in a clean clone with an empty 
 | power at 10 MS/s, both supplies and Vref+ | at most 2.4 mW | 1.72 mW | typical | 1.72 mW | schematic with extracted matrix |
 | dnl, peak of 10 mismatch samples | at most 0.5 LSB | 0.030 LSB | typical | 0.022 to 0.030 LSB | model |
 | inl, endpoint fit, peak of 10 samples | at most 1 LSB | 0.158 LSB | typical | 0.082 to 0.158 LSB | model |
+| the same two figures from the 256-code transistor ramp, no mismatch (`make ramp`, outside CI) | | DNL 0.0004 LSB, INL 0.0064 LSB | typical only | | schematic with extracted matrix |
 | model_agreement, full-scale settling | at most 10 % | 5.06 % | typical only | 5.06 % | model against schematic with extracted matrix |
 | logic_bench, failures of the reset test and 256 codes, RTL and gates | 0 | 0 | no corner | 0 | Icarus |
 | logic_codes | at least 256 | 256 | no corner | 256 | Icarus |
@@ -156,7 +157,7 @@ The full-scale step at the least-current case settles in 49.2 ns rising and 46.0
 | `make rules` | LU.b and wide-metal spacing on the drawn matrix (scripts/check_rules.py) |
 | `make least` | the loop and step benches at the least-current case, a corner of signoff/crossings.toml (outside CI) |
 | `make crossings` | the tgate, level_shifter, loop and startup benches at every crossing case of signoff/crossings.toml (outside CI); it fails while the level shifter's device voltages miss |
-| `make ramp` | the full 256-code transistor ramp at typical (outside CI) |
+| `make ramp` | the full 256-code transistor ramp at typical (outside CI, about 3 h 15 min) |
 | `make mid200` | 200 mismatch samples of the code-128 error at typical (outside CI) |
 | `make datasheet RUN="..."` | writes doc/datasheet.md and its plots with scripts/datasheet.py from the output of the last signoff run of both configurations in build/signoff, naming that run as RUN |
 
@@ -188,9 +189,9 @@ Wall-clock time of the slowest run of each bench, printed by scripts/bench_times
 | model | 0.3 min | fast_hot, one sample |
 | logic, startup, loop, tgate | under 0.1 min | |
 
-The whole of CI took 46 min 52 s, over the 30-minute aim. The same benches ran 1.5 to 2 times longer than in the 21 min 25 s run at 8ccdc56 (walk 12.7 min, step 10.1 min there), and the agreement bench adds a second transistor step at typical. The walk, step, ramp and level_shifter benches set a largest time step, because ngspice otherwise holds every step at the print step (see the failure notes). Run by signoff sim with two or three other runs on the machine, the walk took 12.4 min at fast_hot and 8.1 min at slow_cold, and 19.6 min at typical after the reset change (signoff sim, with the ramp and three other workers' runs on the machine). The walk stays over its 10-minute budget and stands in the pending list. The cause of the slower clean-clone runs since d260ab8 was not looked into.
+The whole of CI took 46 min 52 s, over the 30-minute aim. The same benches ran 1.5 to 2 times longer than in the 21 min 25 s run at 8ccdc56 (walk 12.7 min, step 10.1 min there), and the agreement bench adds a second transistor step at typical. The walk, step, ramp and level_shifter benches set a largest time step, because ngspice otherwise holds every step at the print step (see the failure notes). Run by signoff sim with two or three other runs on the machine, the walk took 12.4 min at fast_hot and 8.1 min at slow_cold, and 19.6 min at typical after the reset change (signoff sim, with the ramp and three other simulation jobs on the machine). The walk stays over its 10-minute budget and stands in the pending list. The cause of the slower clean-clone runs since d260ab8 was not looked into.
 
-The 256-code transistor ramp (`make ramp`) was started at 08:46 on 2026-12-24 on the circuits of da6371c and had not finished when this README was written (over 3 hours of one core).
+The 256-code transistor ramp (`make ramp`, signoff sim at typical with no mismatch) ran on the circuits and benches of da6371c, with the extracted matrix, from 08:46 to 12:01 on 2026-12-24 (3 h 14 min of one core, beside other runs). It gave a peak DNL of 0.0004 LSB and a peak endpoint-fit INL of 0.0064 LSB over all 256 codes. The model bench gives 0.022 to 0.030 LSB and 0.082 to 0.158 LSB at typical, because it adds the matrix mismatch of 10 samples, which the ramp leaves out. Both are far inside the specification's 0.5 LSB and 1 LSB.
 
 ## Notes
 
