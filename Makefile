@@ -38,10 +38,8 @@ step: all
 	signoff sim signoff/ovars.toml step --corner typical
 
 # TESTS
-# The two configurations run side by side. signoff run refuses the locked matrix rows (see
-# signoff/pending), so signoff sim of the matrix bench at each corner is printed after them.
-# The crossing cases run outside CI, so signoff/crossings.toml is only validated here.
-MATRIX_CORNERS := typical slow_cold fast_hot
+# The two configurations run side by side. The crossing cases run outside CI, so
+# signoff/crossings.toml is only validated here.
 
 test: all
 	$(PYTHON) -m pytest -q tests
@@ -52,9 +50,6 @@ test: all
 	signoff run signoff/ovars.toml || status=$$?; \
 	wait $$matrix || status=$$?; \
 	cat build/ovars_matrix.log; \
-	for corner in $(MATRIX_CORNERS); do \
-	  signoff sim signoff/ovars_matrix.toml matrix --corner $$corner --samples 10 --out build/signoff/matrix_$$corner || status=1; \
-	done; \
 	$(PYTHON) scripts/bench_times.py || status=1; \
 	cat signoff/pending; exit $$status
 

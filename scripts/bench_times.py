@@ -28,6 +28,8 @@ def main():
     print("bench times (wall clock, slowest run of each bench):")
     for bench, (seconds, corner) in sorted(slowest.items(), key=lambda item: -item[1][0]):
         print(f"  {bench:14s} {seconds / 60:6.1f} min  at {corner}")
+    total = sum(seconds for seconds, _, _ in runs)
+    print(f"  all {len(runs)} runs together: {total / 60:.1f} min")
 
 
 if __name__ == "__main__":
