@@ -1,7 +1,7 @@
 PYTHON ?= python3
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
-.PHONY: all circuits rules logic step test ramp mid200 least crossings datasheet clean
+.PHONY: all circuits rules logic step test ramp mid200 least crossings refs-first datasheet clean
 
 all: circuits logic build/gds/ovars_matrix.gds
 
@@ -64,7 +64,12 @@ least: all
 	signoff sim signoff/crossings.toml loop step --corner least --out build/signoff/least
 
 crossings: all
-	signoff sim signoff/crossings.toml tgate level_shifter loop startup --corner $(CROSSINGS) --out build/signoff/crossings
+	signoff sim signoff/crossings.toml tgate level_shifter loop startup regulator --corner $(CROSSINGS) --out build/signoff/crossings
+	signoff sim signoff/crossings.toml switches --corner ss_cold_ls --out build/signoff/crossings_devices
+
+# The references applied before vdda, outside the operating conditions.
+refs-first: all
+	signoff sim signoff/ovars.toml supply_refs_first --corner typical,fast_hot --out build/signoff/refs_first
 
 mid200: all
 	signoff sim signoff/ovars.toml mid --corner typical --samples 200

@@ -1,23 +1,42 @@
 Ovars level shifter: wake with vddl low, close and open delays, idle current, device voltages
 
-* SUPPLIES
-* vdda ramps with vddl held at 0 V, then vddl comes up with in low.
+* CORE RAIL
+* vdda and vrefp ramp together and the regulator makes the rail, as in ovars_core. Rload stands
+* for the buffer and bias (about 0.5 mA), and the shifter's own current is read in Vvcore.
 Vvdda vdda_src 0 pwl(0 0 1u {vdd})
 Rvdda vdda_src vdda 1
-Vvddl vddl_src 0 pwl(0 0 1.5u 0 1.6u {vddl})
+Vvrefp vrefp_src 0 pwl(0 0 1u 1.3)
+Rvrefp vrefp_src vrefp 10
+Xreg rail vrefp vdda 0 ovars_regulator
+Rload rail 0 6k
+Vvcore vcore rail 0
+
+* LOGIC SUPPLY
+* comes up 2 us after vdda, once the regulator has brought the rail up, with in low
+Vvddl vddl_src 0 pwl(0 0 3u 0 3.1u {vddl})
 Rvddl vddl_src vddl 1
 
 * The switch wells get their own source, so that their junction leakage to the taps stays out
 * of the idle current.
-Vwell well 0 pwl(0 0 1u {vdd})
+Vwell well rail 0
 
 * INPUT
 * two close and two open edges, 0.5 ns each, through 1 kOhm
-Vin in_src 0 pwl(0 0 2u 0 2.0005u {vddl} 2.2u {vddl} 2.2005u 0
-+ 2.4u 0 2.4005u {vddl} 2.6u {vddl} 2.6005u 0)
+Vin in_src 0 pwl(0 0 3.5u 0 3.5005u {vddl} 3.7u {vddl} 3.7005u 0
++ 3.9u 0 3.9005u {vddl} 4.1u {vddl} 4.1005u 0)
 Rin in_src in 1k
 
-Xdut in sel sel_b vddl vdda 0 ovars_level_shifter
+* FINE STEP
+* The kicks that a driver's gate edge couples into the outputs last about 50 ps. These sources
+* put a breakpoint every 10 ps for 6 ns after each input edge, which holds the step there to
+* 10 ps and leaves the rest of the run to the error control.
+Vfine1 fine1 0 pulse(0 1 3.5u 10p 10p 10p 40p 150)
+Vfine2 fine2 fine1 pulse(0 1 3.7u 10p 10p 10p 40p 150)
+Vfine3 fine3 fine2 pulse(0 1 3.9u 10p 10p 10p 40p 150)
+Vfine4 fine4 fine3 pulse(0 1 4.1u 10p 10p 10p 40p 150)
+Rfine fine4 0 1k
+
+Xdut in sel sel_b vddl vcore 0 ovars_level_shifter
 
 * LOAD
 * one enable line: 16 switch gates and 30 fF of wire on each output, switches at the bottom tap,
@@ -44,50 +63,50 @@ Xsw15 tap tap sel sel_b well 0 ovars_tgate
 
 .control
 set num_threads=1
-* The kicks that a driver's gate edge couples into sel and sel_b last about 50 ps, so the step
-* is held to 10 ps to resolve them.
-tran 50p 2.8u 0 10p
+* Without a largest step ngspice would cap the step at the print step. The fine-step sources
+* hold it to 10 ps at the edges.
+tran 50p 4.3u 0 0.2n
 
 * SENTINELS
 * A failed measure keeps its old value, so every measure starts at a sentinel that is checked
 * before any figure is printed.
-set measures = ( wake_sel wake_sel_b_v vddl_on vdda_on )
+set measures = ( wake_sel wake_sel_b_v vddl_on vcore_on )
 set measures = ( $measures in_close1 sel_close1 sel_b_close1 in_close2 sel_close2 sel_b_close2 )
 set measures = ( $measures in_open1 sel_open1 sel_b_open1 in_open2 sel_open2 sel_b_open2 )
-set measures = ( $measures vdda_high vddl_high vdda_low vddl_low )
+set measures = ( $measures vcore_high vddl_high vcore_low vddl_low )
 foreach name $measures
   let $name = -1e30
 end
 
 * WAKE WITH VDDL LOW
-meas tran wake_sel find v(sel) at=1.45u
-meas tran wake_sel_b_v find v(sel_b) at=1.45u
+meas tran wake_sel find v(sel) at=2.95u
+meas tran wake_sel_b_v find v(sel_b) at=2.95u
 
 * EDGES
-meas tran vddl_on find v(vddl) at=1.9u
-meas tran vdda_on find v(vdda) at=1.9u
+meas tran vddl_on find v(vddl) at=3.4u
+meas tran vcore_on find v(vcore) at=3.4u
 let half_low = vddl_on / 2
-let half_high = vdda_on / 2
+let half_high = vcore_on / 2
 
-meas tran in_close1 when v(in)=$&half_low rise=1 td=1.95u
-meas tran sel_close1 when v(sel)=$&half_high rise=1 td=1.95u
-meas tran sel_b_close1 when v(sel_b)=$&half_high fall=1 td=1.95u
-meas tran in_open1 when v(in)=$&half_low fall=1 td=2.15u
-meas tran sel_open1 when v(sel)=$&half_high fall=1 td=2.15u
-meas tran sel_b_open1 when v(sel_b)=$&half_high rise=1 td=2.15u
-meas tran in_close2 when v(in)=$&half_low rise=1 td=2.35u
-meas tran sel_close2 when v(sel)=$&half_high rise=1 td=2.35u
-meas tran sel_b_close2 when v(sel_b)=$&half_high fall=1 td=2.35u
-meas tran in_open2 when v(in)=$&half_low fall=1 td=2.55u
-meas tran sel_open2 when v(sel)=$&half_high fall=1 td=2.55u
-meas tran sel_b_open2 when v(sel_b)=$&half_high rise=1 td=2.55u
+meas tran in_close1 when v(in)=$&half_low rise=1 td=3.45u
+meas tran sel_close1 when v(sel)=$&half_high rise=1 td=3.45u
+meas tran sel_b_close1 when v(sel_b)=$&half_high fall=1 td=3.45u
+meas tran in_open1 when v(in)=$&half_low fall=1 td=3.65u
+meas tran sel_open1 when v(sel)=$&half_high fall=1 td=3.65u
+meas tran sel_b_open1 when v(sel_b)=$&half_high rise=1 td=3.65u
+meas tran in_close2 when v(in)=$&half_low rise=1 td=3.85u
+meas tran sel_close2 when v(sel)=$&half_high rise=1 td=3.85u
+meas tran sel_b_close2 when v(sel_b)=$&half_high fall=1 td=3.85u
+meas tran in_open2 when v(in)=$&half_low fall=1 td=4.05u
+meas tran sel_open2 when v(sel)=$&half_high fall=1 td=4.05u
+meas tran sel_b_open2 when v(sel_b)=$&half_high rise=1 td=4.05u
 
 * IDLE CURRENT
-* closed from 2.1 to 2.19 us, open from 2.3 to 2.39 us
-meas tran vdda_high avg i(Vvdda) from=2.1u to=2.19u
-meas tran vddl_high avg i(Vvddl) from=2.1u to=2.19u
-meas tran vdda_low avg i(Vvdda) from=2.3u to=2.39u
-meas tran vddl_low avg i(Vvddl) from=2.3u to=2.39u
+* closed from 3.6 to 3.69 us, open from 3.8 to 3.89 us
+meas tran vcore_high avg i(Vvcore) from=3.6u to=3.69u
+meas tran vddl_high avg i(Vvddl) from=3.6u to=3.69u
+meas tran vcore_low avg i(Vvcore) from=3.8u to=3.89u
+meas tran vddl_low avg i(Vvddl) from=3.8u to=3.89u
 
 set failed = 0
 foreach name $measures
@@ -132,106 +151,115 @@ let close_fast_ns = 1e9 * ((close1 lt close2) * close1 + (close1 ge close2) * cl
 let first_close_ns = 1e9 * ((first_close1 lt first_close2) * first_close1 + (first_close1 ge first_close2) * first_close2)
 let bbm_gap_ns = close_fast_ns - open_delay_ns
 let bbm_gap_first_ns = first_close_ns - open_delay_ns
-let current_high = abs(vdda_high + vddl_high)
-let current_low = abs(vdda_low + vddl_low)
+let current_high = abs(vcore_high + vddl_high)
+let current_low = abs(vcore_low + vddl_low)
 let idle_current_na = 1e9 * ((current_high gt current_low) * current_high + (current_high le current_low) * current_low)
 print close_delay_ns open_delay_ns bbm_gap_ns bbm_gap_first_ns idle_current_na
 
 * DEVICE VOLTAGES
 * worst |VGS|, |VGD| and |VDS| of every hv device over the whole run, wake ramp included
-let vgs_pd_b_v = vecmax(abs(v(in)))
-let vgd_pd_b_v = vecmax(abs(v(in) - v(xdut.lat_b)))
-let vds_pd_b_v = vecmax(abs(v(xdut.lat_b)))
-let vgs_pd_v = vecmax(abs(v(xdut.in_b)))
-let vgd_pd_v = vecmax(abs(v(xdut.in_b) - v(xdut.lat)))
-let vds_pd_v = vecmax(abs(v(xdut.lat)))
-let vgs_pu_b_v = vecmax(abs(v(xdut.lat) - v(vdda)))
-let vgd_pu_b_v = vecmax(abs(v(xdut.lat) - v(xdut.lat_b)))
-let vds_pu_b_v = vecmax(abs(v(xdut.lat_b) - v(vdda)))
-let vgs_pu_v = vecmax(abs(v(xdut.lat_b) - v(vdda)))
-let vgd_pu_v = vecmax(abs(v(xdut.lat_b) - v(xdut.lat_r)))
-let vds_pu_v = vecmax(abs(v(xdut.lat_r) - v(vdda)))
-let vgs_keep_v = vecmax(abs(v(xdut.lat_b)))
-let vgd_keep_v = vecmax(abs(v(xdut.lat_b) - v(xdut.lat)))
-let vds_keep_v = vecmax(abs(v(xdut.lat)))
-let vgs_drv_n_v = vecmax(abs(v(xdut.lat)))
-let vgd_drv_n_v = vecmax(abs(v(xdut.lat) - v(xdut.drive_b)))
-let vds_drv_n_v = vecmax(abs(v(xdut.drive_b)))
-let vgs_drv_p_v = vecmax(abs(v(xdut.lat) - v(vdda)))
-let vgd_drv_p_v = vecmax(abs(v(xdut.lat) - v(xdut.drive_b)))
-let vds_drv_p_v = vecmax(abs(v(xdut.drive_b) - v(vdda)))
-let vgs_sel_n_v = vecmax(abs(v(xdut.drive_b)))
-let vgd_sel_n_v = vecmax(abs(v(xdut.drive_b) - v(sel)))
-let vds_sel_n_v = vecmax(abs(v(sel)))
-let vgs_sel_p_v = vecmax(abs(v(xdut.drive_b) - v(vdda)))
-let vgd_sel_p_v = vecmax(abs(v(xdut.drive_b) - v(sel)))
-let vds_sel_p_v = vecmax(abs(v(sel) - v(vdda)))
-let vgs_sel_b_n_v = vecmax(abs(v(xdut.lat)))
-let vgd_sel_b_n_v = vecmax(abs(v(xdut.lat) - v(sel_b)))
-let vds_sel_b_n_v = vecmax(abs(v(sel_b)))
-let vgs_sel_b_p_v = vecmax(abs(v(xdut.lat) - v(vdda)))
-let vgd_sel_b_p_v = vecmax(abs(v(xdut.lat) - v(sel_b)))
-let vds_sel_b_p_v = vecmax(abs(v(sel_b) - v(vdda)))
-print vgs_pd_b_v vgd_pd_b_v vds_pd_b_v vgs_pd_v vgd_pd_v vds_pd_v
-print vgs_pu_b_v vgd_pu_b_v vds_pu_b_v vgs_pu_v vgd_pu_v vds_pu_v
-print vgs_keep_v vgd_keep_v vds_keep_v
-print vgs_drv_n_v vgd_drv_n_v vds_drv_n_v vgs_drv_p_v vgd_drv_p_v vds_drv_p_v
-print vgs_sel_n_v vgd_sel_n_v vds_sel_n_v vgs_sel_p_v vgd_sel_p_v vds_sel_p_v
-print vgs_sel_b_n_v vgd_sel_b_n_v vds_sel_b_n_v vgs_sel_b_p_v vgd_sel_b_p_v vds_sel_b_p_v
+define span(a, b) vecmax(abs(a - b))
+let vss = 0 * time
+let lat = v(xdut.lat)
+let lat_b = v(xdut.lat_b)
+let lat_r = v(xdut.lat_r)
+let in_b = v(xdut.in_b)
+let hold = v(xdut.hold)
+let hold_b = v(xdut.hold_b)
+let drive_b = v(xdut.drive_b)
 
-let all_vgs = vector(11)
-let all_vgd = vector(11)
-let all_vds = vector(11)
-let all_vgs[0] = vgs_pd_b_v
-let all_vgs[1] = vgs_pd_v
-let all_vgs[2] = vgs_pu_b_v
-let all_vgs[3] = vgs_pu_v
-let all_vgs[4] = vgs_keep_v
-let all_vgs[5] = vgs_drv_n_v
-let all_vgs[6] = vgs_drv_p_v
-let all_vgs[7] = vgs_sel_n_v
-let all_vgs[8] = vgs_sel_p_v
-let all_vgs[9] = vgs_sel_b_n_v
-let all_vgs[10] = vgs_sel_b_p_v
-let all_vgd[0] = vgd_pd_b_v
-let all_vgd[1] = vgd_pd_v
-let all_vgd[2] = vgd_pu_b_v
-let all_vgd[3] = vgd_pu_v
-let all_vgd[4] = vgd_keep_v
-let all_vgd[5] = vgd_drv_n_v
-let all_vgd[6] = vgd_drv_p_v
-let all_vgd[7] = vgd_sel_n_v
-let all_vgd[8] = vgd_sel_p_v
-let all_vgd[9] = vgd_sel_b_n_v
-let all_vgd[10] = vgd_sel_b_p_v
-let all_vds[0] = vds_pd_b_v
-let all_vds[1] = vds_pd_v
-let all_vds[2] = vds_pu_b_v
-let all_vds[3] = vds_pu_v
-let all_vds[4] = vds_keep_v
-let all_vds[5] = vds_drv_n_v
-let all_vds[6] = vds_drv_p_v
-let all_vds[7] = vds_sel_n_v
-let all_vds[8] = vds_sel_p_v
-let all_vds[9] = vds_sel_b_n_v
-let all_vds[10] = vds_sel_b_p_v
-let vgs_max_v = vecmax(all_vgs)
-let vgd_max_v = vecmax(all_vgd)
-let vds_max_v = vecmax(all_vds)
+let vgs_pd_b_v = span(hold_b, vss)
+let vgd_pd_b_v = span(hold_b, lat_b)
+let vds_pd_b_v = span(lat_b, vss)
+let vgs_pd_v = span(hold, vss)
+let vgd_pd_v = span(hold, lat)
+let vds_pd_v = span(lat, vss)
+let vgs_pu_b_v = span(lat, v(vcore))
+let vgd_pu_b_v = span(lat, lat_b)
+let vds_pu_b_v = span(lat_b, v(vcore))
+let vgs_pu_v = span(lat_b, v(vcore))
+let vgd_pu_v = span(lat_b, lat_r)
+let vds_pu_v = span(lat_r, v(vcore))
+let vgs_keep_v = span(lat_b, vss)
+let vgd_keep_v = span(lat_b, lat)
+let vds_keep_v = span(lat, vss)
+let vgs_drv_n_v = span(lat, vss)
+let vgd_drv_n_v = span(lat, drive_b)
+let vds_drv_n_v = span(drive_b, vss)
+let vgs_drv_p_v = span(lat, v(vcore))
+let vgd_drv_p_v = span(lat, drive_b)
+let vds_drv_p_v = span(drive_b, v(vcore))
+let vgs_sel_n_v = span(drive_b, vss)
+let vgd_sel_n_v = span(drive_b, v(sel))
+let vds_sel_n_v = span(v(sel), vss)
+let vgs_sel_p_v = span(drive_b, v(vcore))
+let vgd_sel_p_v = span(drive_b, v(sel))
+let vds_sel_p_v = span(v(sel), v(vcore))
+let vgs_sel_b_n_v = span(lat, vss)
+let vgd_sel_b_n_v = span(lat, v(sel_b))
+let vds_sel_b_n_v = span(v(sel_b), vss)
+let vgs_sel_b_p_v = span(lat, v(vcore))
+let vgd_sel_b_p_v = span(lat, v(sel_b))
+let vds_sel_b_p_v = span(v(sel_b), v(vcore))
+let vgs_pull_sel_v = span(in_b, vss)
+let vgd_pull_sel_v = span(in_b, v(sel))
+let vds_pull_sel_v = span(v(sel), vss)
+let vgs_pull_sel_b_v = span(v(in), vss)
+let vgd_pull_sel_b_v = span(v(in), v(sel_b))
+let vds_pull_sel_b_v = span(v(sel_b), vss)
+let vgs_push_sel_v = span(v(in), v(sel))
+let vgd_push_sel_v = span(v(in), v(vcore))
+let vds_push_sel_v = span(v(vcore), v(sel))
+let vgs_push_sel_b_v = span(in_b, v(sel_b))
+let vgd_push_sel_b_v = span(in_b, v(vcore))
+let vds_push_sel_b_v = span(v(vcore), v(sel_b))
+
+set devices = ( pd_b pd pu_b pu keep drv_n drv_p sel_n sel_p sel_b_n sel_b_p )
+set devices = ( $devices pull_sel pull_sel_b push_sel push_sel_b )
+foreach dev $devices
+  print vgs_{$dev}_v vgd_{$dev}_v vds_{$dev}_v
+end
+
+let vgs_max_v = 0
+let vgd_max_v = 0
+let vds_max_v = 0
+foreach dev $devices
+  foreach kind vgs vgd vds
+    let this = {$kind}_{$dev}_v
+    let worst = {$kind}_max_v
+    let {$kind}_max_v = (this gt worst) * this + (this le worst) * worst
+  end
+end
 print vgs_max_v vgd_max_v vds_max_v
+
+* NODE EXCURSIONS
+* worst excursion of any internal node or output past vss or vcore over the whole run, zero if
+* none
+let over = 0
+let under = 0
+foreach node lat lat_b lat_r drive_b in_b hold hold_b
+  let this_over = vecmax({$node} - v(vcore))
+  let this_under = vecmax(-{$node})
+  let over = (this_over gt over) * this_over + (this_over le over) * over
+  let under = (this_under gt under) * this_under + (this_under le under) * under
+end
+let node_overshoot_mv = 1e3 * over
+let node_undershoot_mv = 1e3 * under
 
 * ENABLE EXCURSIONS
 * A closed switch already sits at its |VGS| rating, so sel and sel_b must stay between vss and
-* vdda. The worst excursion past either rail over the whole run is printed, zero if none.
-let over_sel = vecmax(v(sel) - v(vdda))
-let over_sel_b = vecmax(v(sel_b) - v(vdda))
+* vcore.
+let over_sel = vecmax(v(sel) - v(vcore))
+let over_sel_b = vecmax(v(sel_b) - v(vcore))
 let under_sel = vecmax(-v(sel))
 let under_sel_b = vecmax(-v(sel_b))
 let over = (over_sel gt over_sel_b) * over_sel + (over_sel le over_sel_b) * over_sel_b
 let under = (under_sel gt under_sel_b) * under_sel + (under_sel le under_sel_b) * under_sel_b
 let enable_overshoot_mv = 1e3 * (over + abs(over)) / 2
 let enable_undershoot_mv = 1e3 * (under + abs(under)) / 2
-print enable_overshoot_mv enable_undershoot_mv
+let node_overshoot_mv = (enable_overshoot_mv gt node_overshoot_mv) * enable_overshoot_mv + (enable_overshoot_mv le node_overshoot_mv) * node_overshoot_mv
+let node_undershoot_mv = (enable_undershoot_mv gt node_undershoot_mv) * enable_undershoot_mv + (enable_undershoot_mv le node_undershoot_mv) * node_undershoot_mv
+print enable_overshoot_mv enable_undershoot_mv node_overshoot_mv node_undershoot_mv
 .endc
 
 .end

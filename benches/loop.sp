@@ -1,9 +1,12 @@
 ovars_buffer loop gain with the 2 pF load, output at 0.3, 0.8 and 1.3 V
 
-* SUPPLY AND BIAS
+* SUPPLY, CORE RAIL AND BIAS
 vdda vdda 0 {vdd}
-vmeter vdda buffer_supply 0
-xbias vbp vdda 0 ovars_bias
+vrefp vrefp_src 0 1.3
+rrefp vrefp_src vrefp 10
+xreg vcore vrefp vdda 0 ovars_regulator
+vmeter vcore buffer_supply 0
+xbias vbp vcore 0 ovars_bias
 
 * BUFFER
 vlevel level 0 0.8

@@ -39,9 +39,9 @@ DELAY_EDGE_S = 250e-9
 
 # FULL-SCALE STEP TIMING
 # the edges of benches/step.sp and model/ovars_step_tb.sv that take 255 and 0, and the hold
-STEP_RISE_S = 350e-9
-STEP_FALL_S = 650e-9
-STEP_HOLD_S = 300e-9
+STEP_RISE_S = 250e-9
+STEP_FALL_S = 450e-9
+STEP_HOLD_S = 200e-9
 
 ERROR_LINE = re.compile(r"\berror\b|\bfatal\b|timestep too small|simulation interrupted", re.IGNORECASE)
 
@@ -149,10 +149,12 @@ def buffer_dynamics(corner, timer):
 
 def enable_delay_time(corner, timer):
     started = time.monotonic()
-    table = read_wrdata(run_deck(DELAY_DECK, corner, "model_delay.dat"), ["time", "v(clk)", "v(sel)"])
-    delay = enable_delay(table["time"], table["v(clk)"], table["v(sel)"], DELAY_EDGE_S, corner.vddl, corner.vdd)
+    table = read_wrdata(run_deck(DELAY_DECK, corner, "model_delay.dat"), ["time", "v(clk)", "v(sel)", "v(vcore)"])
+    # The enable swings to the core rail, so its half-swing level is taken from vcore at the edge.
+    rail = float(np.interp(DELAY_EDGE_S, table["time"], table["v(vcore)"]))
+    delay = enable_delay(table["time"], table["v(clk)"], table["v(sel)"], DELAY_EDGE_S, corner.vddl, rail)
     timer.part("logic and level shifter", started)
-    print(f"clk edge to the closing enable at half vdda: {delay * 1e9:.3f} ns")
+    print(f"clk edge to the closing enable at half vcore ({rail:.3f} V): {delay * 1e9:.3f} ns")
     return delay
 
 

@@ -1,12 +1,15 @@
 ovars_buffer DC transfer in unity gain from 0.3 to 1.3 V
 
-* SUPPLY AND BIAS
+* SUPPLY, CORE RAIL AND BIAS
 Vdda vdda 0 {vdd}
-Xbias vbp vdda 0 ovars_bias
+Vrefp vrefp_src 0 1.3
+Rrefp vrefp_src vrefp 10
+Xreg vcore vrefp vdda 0 ovars_regulator
+Xbias vbp vcore 0 ovars_bias
 
 * BUFFER
 Vin inp 0 0.8
-Xbuf inp out out vbp vdda 0 ovars_buffer
+Xbuf inp out out vbp vcore 0 ovars_buffer
 Cload out 0 2p
 
 .control

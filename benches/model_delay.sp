@@ -3,9 +3,12 @@ ovars_logic and one level shifter: code edge to the closing enable
 .include $ROOT/circuits/ovars_logic.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* SUPPLIES
+* SUPPLIES AND CORE RAIL
 Vdda vdda 0 {vdd}
 Vddl vddl 0 {vddl}
+Vrefp vrefp_src 0 1.3
+Rrefp vrefp_src vrefp 10
+Xreg vcore vrefp vdda 0 ovars_regulator
 Vtap tap 0 0.3
 
 * CLOCK, RESET AND CODE
@@ -33,34 +36,34 @@ Xlogic clk rst_n d0 d1 d2 d3 d4 d5 d6 d7
 * ROW 15 ENABLE
 * Code 255 closes row 15. Its enable line carries 16 switch gates and 30 fF of wire on each
 * output, as in the level shifter bench, with the switches at the bottom tap.
-Xshift row15 sel sel_b vddl vdda 0 ovars_level_shifter
+Xshift row15 sel sel_b vddl vcore 0 ovars_level_shifter
 Cwire_sel sel 0 30f
 Cwire_sel_b sel_b 0 30f
-Xsw0 tap tap sel sel_b vdda 0 ovars_tgate
-Xsw1 tap tap sel sel_b vdda 0 ovars_tgate
-Xsw2 tap tap sel sel_b vdda 0 ovars_tgate
-Xsw3 tap tap sel sel_b vdda 0 ovars_tgate
-Xsw4 tap tap sel sel_b vdda 0 ovars_tgate
-Xsw5 tap tap sel sel_b vdda 0 ovars_tgate
-Xsw6 tap tap sel sel_b vdda 0 ovars_tgate
-Xsw7 tap tap sel sel_b vdda 0 ovars_tgate
-Xsw8 tap tap sel sel_b vdda 0 ovars_tgate
-Xsw9 tap tap sel sel_b vdda 0 ovars_tgate
-Xsw10 tap tap sel sel_b vdda 0 ovars_tgate
-Xsw11 tap tap sel sel_b vdda 0 ovars_tgate
-Xsw12 tap tap sel sel_b vdda 0 ovars_tgate
-Xsw13 tap tap sel sel_b vdda 0 ovars_tgate
-Xsw14 tap tap sel sel_b vdda 0 ovars_tgate
-Xsw15 tap tap sel sel_b vdda 0 ovars_tgate
+Xsw0 tap tap sel sel_b vcore 0 ovars_tgate
+Xsw1 tap tap sel sel_b vcore 0 ovars_tgate
+Xsw2 tap tap sel sel_b vcore 0 ovars_tgate
+Xsw3 tap tap sel sel_b vcore 0 ovars_tgate
+Xsw4 tap tap sel sel_b vcore 0 ovars_tgate
+Xsw5 tap tap sel sel_b vcore 0 ovars_tgate
+Xsw6 tap tap sel sel_b vcore 0 ovars_tgate
+Xsw7 tap tap sel sel_b vcore 0 ovars_tgate
+Xsw8 tap tap sel sel_b vcore 0 ovars_tgate
+Xsw9 tap tap sel sel_b vcore 0 ovars_tgate
+Xsw10 tap tap sel sel_b vcore 0 ovars_tgate
+Xsw11 tap tap sel sel_b vcore 0 ovars_tgate
+Xsw12 tap tap sel sel_b vcore 0 ovars_tgate
+Xsw13 tap tap sel sel_b vcore 0 ovars_tgate
+Xsw14 tap tap sel sel_b vcore 0 ovars_tgate
+Xsw15 tap tap sel sel_b vcore 0 ovars_tgate
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save clk row15 sel sel_b
+save clk row15 sel sel_b vcore
 * The largest step keeps the quiet stretches cheap. Larger ones made the run slower, because
 * ngspice then failed to converge at the edges and cut the step back many times.
 tran 0.05n 265n 0 1n
-wrdata model_delay.dat v(clk) v(row15) v(sel) v(sel_b)
+wrdata model_delay.dat v(clk) v(row15) v(sel) v(sel_b) v(vcore)
 .endc
 .end

@@ -15,12 +15,13 @@ Vrefn vrefn_src 0 0.3
 Rrefn vrefn_src vrefn 10
 
 * CLOCK, RESET AND CODE
-* Code edges at 350 ns (255 taken) and 650 ns (0 taken). Each code is held 300 ns.
+* The register leaves reset on the edges at 50 and 150 ns. Code edges at 250 ns (255 taken)
+* and 450 ns (0 taken), each code held 200 ns.
 Vclk clk_src 0 PULSE(0 {vddl} 49.75n 0.5n 0.5n 49.5n 100n)
 Rclk clk_src clk 100
 Vrst rst_src 0 PWL(0 0 20n 0 20.5n {vddl})
 Rrst rst_src rst_n 100
-Vcode code_src 0 PWL(0 0 300n 0 300.5n {vddl} 600n {vddl} 600.5n 0)
+Vcode code_src 0 PWL(0 0 200n 0 200.5n {vddl} 400n {vddl} 400.5n 0)
 Rd0 code_src d0 100
 Rd1 code_src d1 100
 Rd2 code_src d2 100
@@ -37,16 +38,45 @@ Cload out 0 2p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save clk out @n.xdut.xcore.xbuf.xdriver.nsg13_hv_nmos[ids]
+save clk out xdut.xcore.vcore @n.xdut.xcore.xbuf.xdriver.nsg13_hv_nmos[ids]
 * ngspice caps the time step at the print step unless a largest step is given. 0.2 ns gives the
 * same settling times as 0.1 ns within 0.02 ns, in two thirds of the run time.
-tran 0.1n 955n 0 0.2n
+tran 0.1n 655n 0 0.2n
 wrdata step.dat v(clk) v(out)
 
 * OUTPUT STAGE CURRENT
 * The least drain current of the output NMOS while the buffer slews both ways
-meas tran output_stage_min min @n.xdut.xcore.xbuf.xdriver.nsg13_hv_nmos[ids] from=340n to=950n
+meas tran output_stage_min min @n.xdut.xcore.xbuf.xdriver.nsg13_hv_nmos[ids] from=240n to=650n
 let output_stage_min_ua = output_stage_min * 1e6
 echo "output_stage_min_ua = $&output_stage_min_ua"
+
+* CORE RAIL AT THE CODE EDGES
+* droop below the level just before each edge, and what is left of it 50 ns after the edge
+set measures = ( rail_before_rise rail_low_rise rail_after_rise rail_before_fall rail_low_fall rail_after_fall )
+foreach name $measures
+  let $name = -1e30
+end
+meas tran rail_before_rise find v(xdut.xcore.vcore) at=249n
+meas tran rail_low_rise min v(xdut.xcore.vcore) from=249n to=300n
+meas tran rail_after_rise find v(xdut.xcore.vcore) at=300n
+meas tran rail_before_fall find v(xdut.xcore.vcore) at=449n
+meas tran rail_low_fall min v(xdut.xcore.vcore) from=449n to=500n
+meas tran rail_after_fall find v(xdut.xcore.vcore) at=500n
+foreach name $measures
+  if $name lt -1e20
+    echo "ERROR: measure $name failed"
+    quit 1
+  end
+end
+let droop_rise = rail_before_rise - rail_low_rise
+let droop_fall = rail_before_fall - rail_low_fall
+let left_rise = abs(rail_after_rise - rail_before_rise)
+let left_fall = abs(rail_after_fall - rail_before_fall)
+let vcore_droop_mv = 1e3 * ((droop_rise gt droop_fall) * droop_rise + (droop_rise le droop_fall) * droop_fall)
+let vcore_recovery_mv = 1e3 * ((left_rise gt left_fall) * left_rise + (left_rise le left_fall) * left_fall)
+let vcore_lowest_v = (rail_low_rise lt rail_low_fall) * rail_low_rise + (rail_low_rise ge rail_low_fall) * rail_low_fall
+echo "vcore_droop_mv = $&vcore_droop_mv"
+echo "vcore_recovery_mv = $&vcore_recovery_mv"
+echo "vcore_lowest_v = $&vcore_lowest_v"
 .endc
 .end

@@ -22,10 +22,10 @@ def row_select():
     buses = [f"bus{c}" for c in range(COLUMNS)]
     enables = [f"en{r}" for r in range(ROWS)] + [f"en_b{r}" for r in range(ROWS)]
     lines = header("ovars_row_select")
-    lines.append(f".subckt ovars_row_select {' '.join(taps + buses + enables)} vdda vss")
+    lines.append(f".subckt ovars_row_select {' '.join(taps + buses + enables)} vcore vss")
     for row in range(ROWS):
         for column in range(COLUMNS):
-            lines.append(f"XTG{row}_{column} {tap(COLUMNS * row + column)} bus{column} en{row} en_b{row} vdda vss ovars_tgate")
+            lines.append(f"XTG{row}_{column} {tap(COLUMNS * row + column)} bus{column} en{row} en_b{row} vcore vss ovars_tgate")
     lines.append(".ends ovars_row_select")
     return "\n".join(lines) + "\n"
 
@@ -34,9 +34,9 @@ def col_select():
     buses = [f"bus{c}" for c in range(COLUMNS)]
     enables = [f"en{c}" for c in range(COLUMNS)] + [f"en_b{c}" for c in range(COLUMNS)]
     lines = header("ovars_col_select")
-    lines.append(f".subckt ovars_col_select {' '.join(buses)} vtap {' '.join(enables)} vdda vss")
+    lines.append(f".subckt ovars_col_select {' '.join(buses)} vtap {' '.join(enables)} vcore vss")
     for column in range(COLUMNS):
-        lines.append(f"XTG{column} bus{column} vtap en{column} en_b{column} vdda vss ovars_tgate")
+        lines.append(f"XTG{column} bus{column} vtap en{column} en_b{column} vcore vss ovars_tgate")
     lines.append(".ends ovars_col_select")
     return "\n".join(lines) + "\n"
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan by hand and reported only faults they could show. A second reading of the plan added S1 and S2, and a second review of the revised plan added R11 to R19. The table keeps each failing case, its severity, the fix, and the test or run that covers it. A cover that is not built yet is marked so.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan by hand and reported only faults they could show. A second reading of the plan added S1 and S2, and a second review of the revised plan added R11 to R19. A third round read the built project and the plan for the work beyond the specification (the core rail, the second channel and power-down) and added R20 to R33. The table keeps each failing case, its severity, the fix, and the test or run that covers it. A cover that is not built yet is marked so.
 
 .. list-table::
    :header-rows: 1
@@ -45,8 +45,8 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - R7
      - moderate
      - At a 1.3 V tap with vdda 3.0 V the NMOS switch has about 0.6 V of overdrive, so a switch sized on 1.7 V is two to three times its 3 kOhm budget.
-     - NMOS 2u/0.45u sized at ss, 85 C, 3.0 V (2.3 kOhm at 1.3 V). Budgets of 2 ns for the full-scale taps and 6 ns for any tap.
-     - tgate bench prints ron_kohm at 0.3, 0.8 and 1.3 V, bounded at 3 kOhm by the project row switch_ron, at -20, 27 and 85 C. Walk at slow_cold includes 127 to 128.
+     - The switch is drawn as NMOS 3u/0.6u and PMOS 1u/0.5u, the shortest lengths rated for 3.3 V, sized at ss, 85 C with the enable at the lowest core rail (a first cut of 2u/0.45u gave 2.3 kOhm at vdda 3.0 V and had no rating). Budgets of 2 ns for the full-scale taps and 6 ns for any tap.
+     - tgate bench prints ron_kohm at 0.3, 0.8 and 1.3 V with the enable 100 mV below vcore, bounded at 3 kOhm by the project row switch_ron, at -20, 27 and 85 C. Walk at slow_cold includes 127 to 128.
    * - R8
      - moderate
      - With vdda up and vddl at 0 V the latches wake at random, and two closed rows bridge the ladder.
@@ -117,3 +117,73 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - signoff labels a bench schematic while any of its cells has no layout, so the DAC benches with the extracted matrix cannot carry the right label.
      - The datasheet script labels each bench from the configuration's layout keys: a deck that instantiates a drawn cell is "schematic with extracted matrix".
      - tests/test_datasheet.py, and the source column of the datasheet.
+   * - R20
+     - moderate
+     - 14 of the level shifter's 15 hv devices were drawn at 0.45 um (NMOS) or 0.4 um (PMOS), below the rated lengths, so the shifter was unrated at every supply. The shifter bench's voltage lists left out the four edge-lead devices.
+     - Every hv device of the shifter is redrawn at L of at least 0.6 um (NMOS) or 0.5 um (PMOS) on the core rail. The device-voltage figure reads the expanded netlist of the run, so no device is left out.
+     - switches bench, rows device_vgs, device_vgd and device_vds over every hv device of ovars_dac at fast_hot; level_shifter bench rows shifter_vgs, shifter_vgd and shifter_vds, whose lists now hold all 15 devices.
+   * - R21
+     - moderate
+     - With vrefp and vrefn up and vdda at 0 V the switch PMOS of rows 6 to 15 conduct and bridge the ladder through the buses, about 1 mA from Vref+.
+     - The references follow vdda up and precede it down (datasheet and README). The references-first order is run once outside CI.
+     - supply_refs_first bench (make refs-first), recorded in the verification note; supply_order runs vrefp after vdda and vddl (rows power_up_late_rows, power_up_late_columns, power_up_late_reset, power_up_late_reference).
+   * - R22
+     - moderate
+     - The switches bench read the enable overshoot and switch |VGS| at a 0.1 ns step, so its figures were lower bounds.
+     - The switches bench holds the step to 10 ps for 6 ns after each code edge, and its measurement refuses a run whose windows took a larger step.
+     - switches bench (rows switch_vgs, enable_above_vdda and the device rows), tests/test_switches_meas.py.
+   * - R23
+     - serious
+     - A rail biased from the buffer's vbp loses its amplifier when power-down pulls vbp up, and drifts to 3.6 V or collapses.
+     - ovars_regulator has its own bias from vdda with its own start-up.
+     - regulator bench (rows regulator_current and the vcore rows). The power-down hold is not built yet.
+   * - R24
+     - serious
+     - Power-down would put 3.6 V across the buffer's output load, the bias mirror and the start-up pull-up.
+     - The whole of ovars_core runs from vcore (2.9 to 3.05 V).
+     - device rows through a full-scale step at fast_hot. The run through power-down is not built yet.
+   * - R25
+     - serious
+     - A power-down budget of 2 uA cannot be met with the rail's recovery current and a running clock.
+     - Budget of 30 uA typical and 50 uA at fast_hot with the clock running.
+     - not built yet (power-down).
+   * - R26
+     - moderate
+     - At a steady vdda the bias start-up capacitor does nothing, so a restart after power-down takes 1.2 to 1.8 us.
+     - Power-down arms the start-up.
+     - not built yet (wake-up bench).
+   * - R27
+     - moderate
+     - Registers A and B add about 800 MOS to every whole-DAC transient.
+     - The CI budget counts the growth.
+     - not built yet (second channel); CI wall time and the sum of all runs are printed by .ci/run.
+   * - R28
+     - moderate
+     - The pending reasons for matrix_dnl and matrix_inl said that the locked rows give no reason for a deck without a supply.
+     - The lock now gives it, and the project copied the lock again.
+     - signoff run of signoff/ovars_matrix.toml, which now judges both rows and ends with SIGNOFF PASS.
+   * - R29
+     - serious
+     - Cutting the core current leaves a PMOS pass device unable to pull vcore down, so vcore rises above 3.3 V.
+     - An hv NMOS sink on vcore above about 3.05 V, an error amplifier with at least 30 dB of DC gain, the core current ramped at power-down.
+     - regulator bench (sink_vcore_v, row regulator_gain, row regulator_vcore_high); the run through power-down is not built yet.
+   * - R30
+     - serious
+     - vdda up with the references at 0 V puts vcore at 0 V and the whole vdda across the pass device.
+     - vcore has a floor of about 0.6 V while vrefp is low, and the amplifier's input range reaches 0 V.
+     - regulator bench (vcore_floor_v, row regulator_floor_ratings); supply_order holds vdda up with the references at 0 V and judges every regulator device (row regulator_device_ratings).
+   * - R31
+     - moderate
+     - The bias now starts only when vrefp rises, so the locked start-up row depends on the reference order.
+     - The startup bench ramps vdda with the references and prints the peak of vcore.
+     - startup bench (row bias_startup, vcore_peak_v).
+   * - R32
+     - moderate
+     - A pass device sized at slow_cold drops 77 mV at ss, 85 C, and the switch reaches about 2.94 kOhm on a drooping rail.
+     - Pass device sized at ss, 85 C for 0.6 mA, switch on-resistance judged with the enable 100 mV below vcore.
+     - regulator bench (row regulator_dropout), tgate bench (row switch_ron).
+   * - R33
+     - moderate
+     - The latch node dipped 0.26 to 0.28 V below vss, which on a 3.05 V rail still overstresses the drivers.
+     - The redrawn shifter holds every internal node within 0.2 V of its rails.
+     - level_shifter bench (rows shifter_node_low and shifter_node_high).

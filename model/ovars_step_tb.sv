@@ -7,7 +7,7 @@ module ovars_step_tb;
   localparam real VDDL = 1.2;       // written clock swing
   localparam real EDGE = 0.5;       // written clock rise and fall time
   localparam real SAMPLE = 0.1;     // written time step
-  localparam real STOP = 955.0;
+  localparam real STOP = 655.0;
 
   logic        clk = 1'b0;
   logic        rst_n;
@@ -20,7 +20,7 @@ module ovars_step_tb;
 
   // CLOCK, RESET AND CODE
   // As in the transistor step: clk rises through half swing at 50 ns and every 100 ns after,
-  // reset is let go at 20 ns, the edge at 350 ns takes code 255 and the edge at 650 ns code 0.
+  // reset is let go at 20 ns, the edge at 250 ns takes code 255 and the edge at 450 ns code 0.
   initial begin
     #50.0;
     forever begin
@@ -37,8 +37,8 @@ module ovars_step_tb;
   end
 
   initial begin
-    #300.25 d = 8'd255;
-    #300.0 d = 8'd0;
+    #200.25 d = 8'd255;
+    #200.0 d = 8'd0;
   end
 
   // The written clock has the 0.5 ns edges of the transistor bench, centred on the digital edges.

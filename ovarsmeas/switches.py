@@ -4,11 +4,14 @@ import numpy as np
 
 from . import MeasureError
 from .cli import data_file, run
+from .devices import check_fine_steps, check_step, read_listing, report, window, worst_voltages
 from .wave import read_wrdata
 
 ROWS = 16
 COLUMNS = 16
 CORE = "xdut.xcore."
+FINE_WINDOWS = [(49.5e-9, 55.5e-9), (149.5e-9, 155.5e-9)]
+RAIL = f"{CORE}vcore"
 
 
 def tap(table, code):
@@ -40,10 +43,10 @@ def worst_gate_voltage(table):
 
 
 def enable_overshoot(table):
-    """Largest rise of any enable line above vdda, in volts."""
-    vdda = table["vdda"]
+    """Largest rise of any enable line above vcore, the rail of the level shifters, in volts."""
+    rail = table[RAIL]
     lines = [f"{CORE}{kind}{index}" for kind in ("rsel", "rsel_b", "csel", "csel_b") for index in range(ROWS)]
-    return max(float(np.max(table[line] - vdda)) for line in lines)
+    return max(float(np.max(table[line] - rail)) for line in lines)
 
 
 def check_steps(table):
@@ -52,14 +55,14 @@ def check_steps(table):
     swing = float(np.max(vtap) - np.min(vtap))
     if swing < 0.9:
         raise MeasureError(f"vtap moved only {swing:.3f} V, so the full-scale steps did not happen")
-    high = 0.9 * float(np.max(table["vdda"]))
+    high = 0.9 * float(np.max(table[RAIL]))
     for row in (0, 15):
         if float(np.max(table[f"{CORE}rsel{row}"])) < high:
             raise MeasureError(f"row {row} never closed, so the full-scale steps did not happen")
 
 
 def needed_columns():
-    names = ["time", "vdda", "vrefn", f"{CORE}vtap"] + [f"{CORE}t{code}" for code in range(1, ROWS * COLUMNS)]
+    names = ["time", "out", "vdda", RAIL, "vrefn", f"{CORE}vtap"] + [f"{CORE}t{code}" for code in range(1, ROWS * COLUMNS)]
     for index in range(COLUMNS):
         names += [f"{CORE}{kind}{index}" for kind in ("bus", "rsel", "rsel_b", "csel", "csel_b")]
     return names
@@ -68,16 +71,28 @@ def needed_columns():
 def main():
     parser = argparse.ArgumentParser(prog="python3 -m ovarsmeas.switches")
     parser.add_argument("file", nargs="?", help="wrdata file (default: $SIGNOFF_DIR/switches.dat)")
+    parser.add_argument("--listing", help="output of `listing e` (default: switches.lis beside the wrdata file)")
+    parser.add_argument("--fine", type=window, action="append",
+                        help="window that must have run at a 10 ps largest step (default: the bench's two)")
     args = parser.parse_args()
 
-    table = read_wrdata(data_file(args.file, "switches.dat"), needed_columns())
-    if float(np.max(table["vdda"])) < 2.5:
-        raise MeasureError("vdda never reaches 2.5 V; the bench did not power the switches")
+    path = data_file(args.file, "switches.dat")
+    devices = read_listing(args.listing or path.with_name("switches.lis"))
+    table = read_wrdata(path, needed_columns())
+    if float(np.max(table[RAIL])) < 2.5:
+        raise MeasureError("vcore never reaches 2.5 V; the bench did not power the switches")
     check_steps(table)
+    check_step(table["out"])
+    check_fine_steps(table["time"], args.fine or FINE_WINDOWS)
+
+    # all figures are worked out before the first is printed
     stress, name, when = worst_gate_voltage(table)
+    overshoot = enable_overshoot(table)
+    worst = worst_voltages(table, devices)
     print(f"# worst switch: {name} at {when * 1e9:.2f} ns")
     print(f"switch_vgs_max_v = {stress:.4f}")
-    print(f"enable_above_vdda_mv = {enable_overshoot(table) * 1e3:.2f}")
+    print(f"enable_above_vdda_mv = {overshoot * 1e3:.2f}")
+    report(worst, devices)
 
 
 if __name__ == "__main__":

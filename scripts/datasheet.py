@@ -170,7 +170,7 @@ def plot_corners(run, bench, x, y, labels, out):
 
 
 def plot_step(run, out):
-    labels = ("time (ns); code edges at 350 ns and 650 ns", "out (V)", "Full-scale step, 2 pF")
+    labels = ("time (ns); code edges at 250 ns and 450 ns", "out (V)", "Full-scale step, 2 pF")
     plot_corners(run, "step", ("time", 1e9), ("v(out)", 1.0), labels, out)
 
 
@@ -234,13 +234,17 @@ Ovars is an 8-bit voltage DAC hard IP on IHP SG13G2. A code taken on the rising 
 | d0 .. d7 | input | 1.2 V | code, d7 is the MSB |
 | vrefp, vrefn | input | 1.3 V, 0.3 V | divider ends |
 | out | output | vrefn to vrefp | buffered output, 2 pF load |
-| vdda | supply | 3.0 to 3.6 V | buffer, bias, level shifters, switch enables |
+| vdda | supply | 3.0 to 3.6 V | feeds the on-chip regulator, whose rail vcore (2.9 to 3.05 V) runs the buffer, bias, level shifters and switch enables |
 | vddl | supply | 1.08 to 1.32 V | logic and level shifter inputs |
 | vss | ground | 0 V | one ground for both domains |
 
 ## Operation
 
-The output for code k is out = vrefn + k (vrefp - vrefn) / 256. After rst_n is released, the first code is taken on the third rising clk edge, because the reset is released through two flip-flops. Bring vdda up first: every switch enable stays open while vddl is at 0 V. Then raise vddl with rst_n low, which selects code 0.
+The output for code k is out = vrefn + k (vrefp - vrefn) / 256. After rst_n is released, the first code is taken on the third rising clk edge, because the reset is released through two flip-flops.
+
+Every analog block runs from vcore, a rail of 2.9 to 3.05 V that an on-chip regulator makes from vdda with vrefp as its reference (vcore is about 2.3 times vrefp). No device behind the rail sees more than vcore, and at vdda of 3.0 V the regulator runs in dropout, about 50 mV below vdda. While vrefp is low, vcore holds a floor of about 0.6 V.
+
+Power up in this order: vdda, with the references together with it or after it, and vddl at any time after vdda. Every switch enable stays open while vddl is at 0 V, and raising vddl with rst_n low selects code 0. The references must not be applied while vdda is at 0 V, because the switch PMOS then conduct and draw current from Vref+ through their wells. Power down in the reverse order: the references go down with or before vdda.
 
 | Condition | Min | Typical | Max |
 |---|---|---|---|

@@ -32,12 +32,22 @@ Each note gives what failed, why, and what changed. Figures are from scratch run
 - **Skew against wake-up.** With sel and sel_b driven from separate latch nodes, the open-edge drivers loaded the node that must stay low at wake-up. Both outputs are now taken from lat.
 - **Close delay spread 1.65 times over the corners** (1.9 to 3.15 ns, gap 1.08 ns) when set by a weak PMOS. An rppd resistor in series with the lat pull-up now sets it (1.93 to 2.84 ns, first-edge gap at least 1.19 ns).
 - **Crossing woke with sel at 3.6 V** after the lat pull-down and the sel_b PMOS were widened, from the extra PMOS gate coupling on lat. Fixed as for the keeper case.
-- **Device voltages over the rating.** Full-swing 3.6 V gates give |VGS| up to 3.86 V at fast_hot against 3.3 V, and lat dips 0.26 V below vss on the close edge through the pull-down's gate-drain capacitance. Not fixed: a protected output stage is not built, and the rows shifter_vgs, shifter_vgd and shifter_vds stand as unmet in the pending list.
+- **Device voltages over the rating.** Full-swing 3.6 V gates gave |VGS| up to 3.86 V at fast_hot against 3.3 V, and lat dipped 0.26 V below vss on the close edge through the pull-down's gate-drain capacitance. 14 of the 15 hv devices were also drawn below the rated lengths. Fixed by the core rail: the shifter now runs from vcore (2.9 to 3.05 V), and every hv device is redrawn at L of 0.6 um (NMOS) or 0.5 um (PMOS) or longer. The longer devices and the lower rail slowed both edges, so the drivers were widened and XRDLY shortened to 60 um.
+- **Latch dip on the redrawn shifter.** At the rated lengths lat still fell 0.25 V below vss, from two causes: the falling edge of lat_b and the pull-down's own channel charge on the close edge, and the falling input kicking lat_b on the open edge. Each pull-down gate now comes from an lv inverter of its own with a strong PMOS and a weak, long NMOS, so a pull-down turns on fast and lets go only after the other side of the latch has switched. The worst dip is 88 mV and the worst rise above the rail 129 mV (level_shifter bench on a bench rail, every corner and vdda 3.0 to 3.6 V).
 - **Close edge and gap after the switch resize.** The rated switches put 120 to 155 fF of NMOS gates on sel (tap at 1.3 V to 0.3 V) and about 45 fF on sel_b. The old shifter then closed in 2.80 ns at ss, 85 C with low supplies, and its first gap fell to 1.15 ns at ss with bcs passives. A lighter lat node later sped up the close edge and cut the gap to 0.91 ns. XRDLY was lengthened from 80 um to 104 um, and XSEL_P (5u), XDRV_N (1u) and XDRV_P (3u) were widened so that sel closes 0.2 to 0.3 ns after sel_b. The worst close is now 2.74 ns and the worst first gap 1.37 ns over the corners and crossings (signoff sim and make crossings).
 - **Enables pushed past the rails.** A driver that is turning off still holds its line at the rail while its gate moves, so the gate edge couples into the line through overlap and channel charge. At fast_hot with vdda 3.6 V sel rose 16.9 mV above vdda on the open edge, and sel_b fell 41 mV below vss. Wider devices did not help. Four small hv NMOS gated from the 1.2 V input, which leads lat by one stage, now move each line a few mV off its rail before the kick arrives, and XSELB_P was narrowed from 5u to 2.5u. The level_shifter bench now reads at most 1.1 mV above vdda and 2.1 mV below vss.
 - **Kicks missed by the bench.** At the default 50 ps step the bench read 4.9 mV of overshoot where a 5 ps step read 14.4 mV. The bench now holds the step to 10 ps.
 - **Enables still above vdda in the whole DAC.** In the switches bench at fast_hot an enable still rises 25.6 mV above vdda (col 15 just after the 255 edge). The buses and vtap charge towards the new tap through the closed switches, and their gate-channel capacitance pushes the enable up against its pull-up. No driver with a finite output resistance holds this at 0 mV, and the row stays unmet.
-- **Switch gates over the rating in the whole DAC.** In the same run a row-0 switch reaches 3.54 V. The opening row's channel charge pulls the floating buses down to 0.06 V during the break-before-make gap, while the PMOS gates of that row already sit at vdda, and at fast_hot any node below 0.3 V puts an off PMOS over 3.3 V. Not fixed, and listed as unmet. Slower open edges would shrink the kick but not the margin, which is zero at vrefn.
+- **Enables above their rail on the core rail.** With the shifter redrawn on vcore, the switches bench at fast_hot with the 10 ps step after each code edge reads an enable 17.4 mV above vcore (signoff sim in the integration tree). Three attempts are recorded in the notes above: wider drivers (no gain), the edge-lead devices (the shifter bench fell from 16.9 mV to 1.1 mV, the whole DAC still 25.6 mV at a 0.1 ns step), and the redrawn shifter with stronger pull-ups on the lower rail (17.4 mV at a 10 ps step). The kick comes from the buses and vtap charging through the closed switches, whose gate-channel capacitance lifts the line against a pull-up of finite resistance, so a bound of 0 mV cannot be met by any driver. The hazard behind the row is gone: the enable now sits about 0.6 V below vdda, and the worst switch |VGS| is 2.81 V against 3.3 V (device rows). The row stays listed as unmet with its best figure.
+- **Switch gates over the rating in the whole DAC.** In the same run a row-0 switch reaches 3.54 V. The opening row's channel charge pulls the floating buses down to 0.06 V during the break-before-make gap, while the PMOS gates of that row already sit at vdda, and at fast_hot any node below 0.3 V puts an off PMOS over 3.3 V. The core rail fixed it. With every enable at vcore, the worst switch |VGS| is 2.81 V at fast_hot (switches bench with the 10 ps step, signoff sim in the integration tree).
+
+## Regulator
+
+- **Rail up 2 us late.** The first regulator compensated its loop with a lag network at the amplifier output (75 kOhm and a 19 pF MOS capacitor), which holds the DC gain while the pass device's gm moves 20 times from no load to full load. The amplifier slewed that capacitor with about 1 uA, so with vdda and vrefp ramped together in 1 us vcore was only 1.05 V at 3 us and the bias start-up row could not be measured at typical (startup bench). A slew boost now pulls the lag node down with tens of uA while the feedback tap sits 75 mV or more below vrefp, and it is off in regulation. vcore enters its range 0.6 to 1 us after the ramp, with a peak of 2.97 V.
+- **Ladder bridged during the ramp.** With the boost in place, vcore still sat on its 0.6 V floor until vdda was nearly up, while vrefp was already at 1.2 V. The switch PMOS gates and wells were then below the taps, and Vref+ gave 183 uA at typical (supply_order bench, limit 100 uA). A follower from vdda now holds vcore one VGS above a level that tracks vrefp, and it is off in regulation. The peak is 74 uA at fast_hot.
+- **Droop at a code change.** A full-scale code change draws about 3 pC from the rail in a few ns. With 20 pF of decoupling the rail dipped 133 mV at typical (step bench, limit 100 mV). The MOS decoupling is now about 60 pF (thick oxide, about 6,600 um2), and a 4 pF capacitor from vcore to the pass gate turns the pass device on within nanoseconds of a dip. The droop is 79 mV at typical and 82 mV at fast_hot.
+- **Recovery after a code change.** 50 ns after the edge the rail is still 25.4 mV off at typical and 23.6 mV at fast_hot against 10 mV (5.35 mV at slow_cold). The core draws about 22 uA less at code 255 than at code 0, and about 50 uA more for 50 ns after a falling step, while the error amplifier runs on about 1 uA inside the regulator's 20 uA budget. Three attempts are recorded (step bench at typical): the first regulator (51.3 mV), the boost with 60 pF, the pass-gate capacitor and the lag resistor tripled (25.4 mV, kept), and the same with a stronger amplifier and a lighter gate follower (14.6 mV, but vcore rang with a 200 ns period, and its own current would pass 20 uA at fast_hot). The row stays unmet.
+- **Large load steps.** A bench load stepping from 0.5 to 0.1 mA in 1 ns lifts vcore to 3.49 V at typical with vdda 3.6 V, above the 3.3 V rating, because the sink and the amplifier react in hundreds of ns. The DAC never steps its core current like this in operation. A power-down mode must ramp the core current, as the plan says.
 
 ## Benches
 
