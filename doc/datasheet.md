@@ -1,6 +1,6 @@
 # Ovars datasheet
 
-*Written by scripts/datasheet.py from the clean-clone CI run of .ci/run at commit 5615401 on 2026-12-24 (signoff run of signoff/ovars.toml and signoff/ovars_matrix.toml). Edit the script, not this file.*
+*Written by scripts/datasheet.py from the clean-clone CI run at b8911c3 on 2026-12-24. Edit the script, not this file.*
 
 Ovars is an 8-bit voltage DAC hard IP on IHP SG13G2. A code taken on the rising edge of clk selects one of 256 taps of an X-Y addressed Kelvin divider between Vref- and Vref+, and a two-stage Miller buffer drives the tap voltage into 2 pF. With the bench references of 0.3 V and 1.3 V the LSB is 3.90625 mV, and a full-scale step settles to half an LSB in less than 80 ns, so the DAC updates at 10 MS/s.
 
@@ -13,13 +13,17 @@ Ovars is an 8-bit voltage DAC hard IP on IHP SG13G2. A code taken on the rising 
 | d0 .. d7 | input | 1.2 V | code, d7 is the MSB |
 | vrefp, vrefn | input | 1.3 V, 0.3 V | divider ends |
 | out | output | vrefn to vrefp | buffered output, 2 pF load |
-| vdda | supply | 3.0 to 3.6 V | buffer, bias, level shifters, switch enables |
+| vdda | supply | 3.0 to 3.6 V | feeds the on-chip regulator, whose rail vcore (2.9 to 3.05 V) runs the buffer, bias, level shifters and switch enables |
 | vddl | supply | 1.08 to 1.32 V | logic and level shifter inputs |
 | vss | ground | 0 V | one ground for both domains |
 
 ## Operation
 
-The output for code k is out = vrefn + k (vrefp - vrefn) / 256. After rst_n is released, the first code is taken on the third rising clk edge, because the reset is released through two flip-flops. Bring vdda up first: every switch enable stays open while vddl is at 0 V. Then raise vddl with rst_n low, which selects code 0.
+The output for code k is out = vrefn + k (vrefp - vrefn) / 256. After rst_n is released, the first code is taken on the third rising clk edge, because the reset is released through two flip-flops.
+
+Every analog block runs from vcore, a rail of 2.9 to 3.05 V that an on-chip regulator makes from vdda with vrefp as its reference (vcore is about 2.3 times vrefp). No device behind the rail sees more than vcore, and at vdda of 3.0 V the regulator runs in dropout, about 50 mV below vdda. While vrefp is low, vcore holds a floor of about 0.6 V.
+
+Power up in this order: vdda, with the references together with it or after it, and vddl at any time after vdda. Every switch enable stays open while vddl is at 0 V, and raising vddl with rst_n low selects code 0. The references must not be applied while vdda is at 0 V, because the switch PMOS then conduct and draw current from Vref+ through their wells. Power down in the reverse order: the references go down with or before vdda.
 
 | Condition | Min | Typical | Max |
 |---|---|---|---|
@@ -35,50 +39,69 @@ Min and max are taken over the typical, slow_cold (ss, 3.0 V, 1.08 V, -20 C, wcs
 
 | Row | Limit | Min | Typical | Max | Unit | Source | Status |
 |---|---|---|---|---|---|---|---|
-| Whole DAC with its logic: worst endpoint-fit error over the code walk, typical | at most 1 | 0.0161 | 0.0161 | 0.0161 | LSB | schematic with extracted matrix | met |
-| Whole DAC with its logic: worst endpoint-fit error over the code walk | at most 1 | 0.0161 | 0.0161 | 0.0273 | LSB | schematic with extracted matrix | met |
-| Full-scale step 0 to 255 settles within 1.95 mV after the code edge | at most 80 | 31.78 | 38.22 | 49.51 | ns | schematic with extracted matrix | met |
-| Full-scale step 255 to 0 settles within 1.95 mV after the code edge | at most 80 | 25.57 | 36.74 | 46.78 | ns | schematic with extracted matrix | met |
-| settle rise (stretch) | at most 50 | 31.78 | 38.22 | 49.51 | ns | schematic with extracted matrix | met |
-| settle fall (stretch) | at most 50 | 25.57 | 36.74 | 46.78 | ns | schematic with extracted matrix | met |
-| Buffer phase margin with the 2 pF load | at least 55 | 65.21 | 70.04 to 70.23 | 74.38 | deg | schematic | met |
-| Bias current error 2 us after the end of a 1 us supply ramp | at most 10 | 7.282e-05 | 0.0002259 | 0.0004926 | % | schematic | met |
+| Whole DAC with its logic: worst endpoint-fit error over the code walk, typical | at most 1 | 0.0626 | 0.0626 | 0.0626 | LSB | schematic with extracted matrix | met |
+| Whole DAC with its logic: worst endpoint-fit error over the code walk | at most 1 | 0.0174 | 0.0626 | 0.0676 | LSB | schematic with extracted matrix | met |
+| Full-scale step 0 to 255 settles within 1.95 mV after the code edge | at most 80 | 32.82 | 38.47 | 49.5 | ns | schematic with extracted matrix | met |
+| Full-scale step 255 to 0 settles within 1.95 mV after the code edge | at most 80 | 25.96 | 36.91 | 47.26 | ns | schematic with extracted matrix | met |
+| settle rise (stretch) | at most 50 | 32.82 | 38.47 | 49.5 | ns | schematic with extracted matrix | met |
+| settle fall (stretch) | at most 50 | 25.96 | 36.91 | 47.26 | ns | schematic with extracted matrix | met |
+| Buffer phase margin with the 2 pF load | at least 55 | 65.21 | 70.08 to 70.24 | 74.39 | deg | schematic | met |
+| Bias current error 2 us after the end of a 1 us supply ramp | at most 10 | 0.05746 | 0.05746 | 0.1302 | % | schematic | met |
 | Peak \|DNL\|, model with unit mismatch from the matrix | at most 0.5 | 0.0215 | 0.0216 to 0.03 | 0.03 | LSB | model | met |
 | Peak endpoint-fit \|INL\|, model with unit mismatch from the matrix | at most 1 | 0.0818 | 0.0819 to 0.158 | 0.158 | LSB | model | met |
-| Untrimmed error at code 128, 3 sigma | at least -4, at most 4 | -1.358 | -1.193 to 0.7909 | 0.8491 | LSB | schematic with extracted matrix | met |
-| midcode error (stretch) | at least -2.5, at most 2.5 | -1.358 | -1.193 to 0.7909 | 0.8491 | LSB | schematic with extracted matrix | met |
-| Output noise at code 128, 1 Hz to 1 MHz, rms | at most 100 | 23.95 | 26.07 | 28.84 | uV | schematic with extracted matrix | met |
-| Both supplies plus 1.3 V times the current from Vref+, codes at 10 MS/s | at most 2.4 | 1.719 | 1.719 | 1.719 | mW | schematic with extracted matrix | met |
-| Full-scale settling time, model against transistors | at most 10 | 5.06 | 5.06 | 5.06 | % | model against schematic with extracted matrix | met |
+| Untrimmed error at code 128, 3 sigma | at least -4, at most 4 | -1.197 | -1.082 to 0.7087 | 0.7367 | LSB | schematic with extracted matrix | met |
+| midcode error (stretch) | at least -2.5, at most 2.5 | -1.197 | -1.082 to 0.7087 | 0.7367 | LSB | schematic with extracted matrix | met |
+| Output noise at code 128, 1 Hz to 1 MHz, rms | at most 100 | 23.96 | 26.19 | 29.04 | uV | schematic with extracted matrix | met |
+| Both supplies plus 1.3 V times the current from Vref+, codes at 10 MS/s | at most 2.4 | 1.758 | 1.758 | 1.758 | mW | schematic with extracted matrix | met |
+| Full-scale settling time, model against transistors | at most 10 | 5.72 | 5.72 | 5.72 | % | model against schematic with extracted matrix | met |
 | Reset test and all 256 codes against the model, in Icarus | at most 0 | 0 | 0 | 0 |  | RTL and gate netlist in Icarus | met |
 | Codes checked by the logic bench | at least 256 | 256 | 256 | 256 |  | RTL and gate netlist in Icarus | met |
 | Worst setup slack at the slow and fast corners with 5 % derate | at least 0 | 0.4025 | 0.4025 | 0.4025 | ns | OpenROAD flow, slow and fast | met |
 | Worst hold slack at the slow and fast corners with 5 % derate | at least 0 | 0.1253 | 0.1253 | 0.1253 | ns | OpenROAD flow, slow and fast | met |
 | Violations left by the router | at most 0 | 0 | 0 | 0 |  | OpenROAD flow, slow and fast | met |
-| buffer phase margin at the design target, output at 0.3, 0.8 and 1.3 V (project) | at least 65 | 65.21 | 70.04 to 70.23 | 74.38 | deg | schematic | met |
-| buffer unity-gain bandwidth with 2 pF (project) | at least 25 | 36.34 | 40.15 to 42.79 | 47.35 | MHz | schematic | met |
-| buffer DC gain from 0.3 to 1.3 V (project) | at least 70 | 70.16 | 74.61 to 83.37 | 84.5 | dB | schematic | met |
-| least Vds minus Vdsat over the buffer devices at each output level (project) | at least 50 | 122.7 | 153.7 to 523.1 | 609.1 | mV | schematic | met |
-| least output NMOS current during the full-scale steps (project) | at least 10 | 31.71 | 47.47 | 73.39 | uA | schematic with extracted matrix | met |
-| running bias current of one mirror unit (project) | at least 6.5, at most 15.5 | 7.365 | 10.02 | 14.09 | uA | schematic | met |
-| start-up injector current in the running state (project) | at most 10 | 3.241e-08 | 1.409e-05 | 0.002697 | nA | schematic | met |
-| bias block current from vdda (project) | at most 60 | 14.64 | 19.88 | 27.9 | uA | schematic | met |
-| switch on-resistance at a 0.3, 0.8 and 1.3 V tap, also at both ends of the temperature range (project) | at most 3 | 0.5012 | 0.5714 to 1.505 | 2.267 | kOhm | schematic | met |
-| an enable opens at least 1 ns before the next one starts to close (project) | at least 1 | 1.374 | 1.462 to 1.489 | 1.615 | ns | schematic | met |
-| the same gap to the later output of each edge (project) | at least 1 | 1.668 | 1.712 to 1.745 | 1.809 | ns | schematic | met |
-| level shifter close delay into 16 switch gates and wire (project) | at most 3 | 2.121 | 2.277 to 2.318 | 2.637 | ns | schematic | met |
-| level shifter open delay into 16 switch gates and wire (project) | at most 3 | 0.453 | 0.565 to 0.573 | 0.832 | ns | schematic | met |
-| level shifter current in either settled state, from a transient (project) | at most 100 | 0.1507 | 0.2354 to 0.2665 | 8.858 | nA | schematic | met |
-| sel after vdda comes up with vddl at 0 V (project) | at most 0.3 | 8.845e-12 | 1.578e-09 to 1.661e-09 | 6.125e-08 | V | schematic | met |
-| sel_b after vdda comes up with vddl at 0 V (project) | at least 2.7 | 3 | 3 to 3.6 | 3.6 | V | schematic | met |
-| worst hv \|VGS\| in the level shifter (project) | at most 3.3 | 3.19 | 3.251 to 3.845 | 3.88 | V | schematic | missed, listed as pending |
-| worst hv \|VGD\| in the level shifter (project) | at most 3.3 | 3.219 | 3.25 to 3.844 | 3.879 | V | schematic | missed, listed as pending |
-| worst hv \|VDS\| in the level shifter (project) | at most 3.3 | 3.128 | 3.148 to 3.748 | 3.748 | V | schematic | missed, listed as pending |
+| buffer phase margin at the design target, output at 0.3, 0.8 and 1.3 V (project) | at least 65 | 65.21 | 70.08 to 70.24 | 74.39 | deg | schematic | met |
+| buffer unity-gain bandwidth with 2 pF (project) | at least 25 | 36.28 | 39.75 to 42.28 | 46.52 | MHz | schematic | met |
+| buffer DC gain from 0.3 to 1.3 V (project) | at least 70 | 70.4 | 74.7 to 83.36 | 84.5 | dB | schematic | met |
+| least Vds minus Vdsat over the buffer devices at each output level (project) | at least 50 | 123.5 | 154.1 to 522.9 | 609.1 | mV | schematic | met |
+| least output NMOS current during the full-scale steps (project) | at least 10 | 32.3 | 48.1 | 74.19 | uA | schematic with extracted matrix | met |
+| running bias current of one mirror unit (project) | at least 6.5, at most 15.5 | 7.352 | 9.892 | 13.79 | uA | schematic | met |
+| start-up injector current in the running state (project) | at most 10 | 3.09e-08 | 1.194e-05 | 0.002141 | nA | schematic | met |
+| bias block current from vdda (project) | at most 60 | 14.62 | 19.65 | 27.4 | uA | schematic | met |
+| switch on-resistance at a 0.3, 0.8 and 1.3 V tap, also at both ends of the temperature range (project) | at most 3 | 0.5871 | 0.635 to 2.356 | 2.857 | kOhm | schematic | met |
+| an enable opens at least 1 ns before the next one starts to close (project) | at least 1 | 1.302 | 1.302 to 1.309 | 1.419 | ns | schematic | met |
+| the same gap to the later output of each edge (project) | at least 1 | 1.483 | 1.491 to 1.503 | 1.661 | ns | schematic | met |
+| level shifter close delay into 16 switch gates and wire (project) | at most 3 | 2.294 | 2.297 to 2.308 | 2.731 | ns | schematic | met |
+| level shifter open delay into 16 switch gates and wire (project) | at most 3 | 0.64 | 0.803 to 0.803 | 1.238 | ns | schematic | met |
+| level shifter current in either settled state, from a transient (project) | at most 100 | 1.213 | 1.213 to 3.064 | 27.05 | nA | schematic | met |
+| sel after vdda comes up with vddl at 0 V (project) | at most 0.3 | 3.77e-08 | 7.604e-08 to 1.272e-07 | 2.652e-07 | V | schematic | met |
+| sel_b after vdda comes up with vddl at 0 V (project) | at least 2.7 | 2.855 | 2.876 to 2.914 | 2.943 | V | schematic | met |
+| worst hv \|VGS\| in the level shifter (project) | at most 3.3 | 3.003 | 3.003 to 3.046 | 3.053 | V | schematic | met |
+| worst hv \|VGD\| in the level shifter (project) | at most 3.3 | 3.006 | 3.006 to 3.049 | 3.054 | V | schematic | met |
+| worst hv \|VDS\| in the level shifter (project) | at most 3.3 | 3.003 | 3.003 to 3.046 | 3.053 | V | schematic | met |
 | no enable is closed while vdda is up and vddl is still 0 V (project) | at most 0 | 0 | 0 | 0 |  | schematic with extracted matrix | met |
 | exactly one row and one column enable closed once vddl is up with reset asserted (project) | at least 2, at most 2 | 2 | 2 | 2 |  | schematic with extracted matrix | met |
-| peak current from Vref+ through the power-up sequence (project) | at most 100 | 61.31 | 66.83 | 73.3 | uA | schematic with extracted matrix | met |
-| worst transient \|VGS\| or \|VGD\| of any row or column switch through a full-scale step up and down (project) | at most 3.3 | 3.545 |  | 3.545 | V | schematic with extracted matrix | missed, listed as pending |
-| highest rise of any enable line above vdda through the same steps (project) | at most 0 | 25.6 |  | 25.6 | mV | schematic with extracted matrix | missed, listed as pending |
+| peak current from Vref+ through the power-up sequence (project) | at most 100 | 67.69 | 68.13 | 74.33 | uA | schematic with extracted matrix | met |
+| worst transient \|VGS\| or \|VGD\| of any row or column switch through a full-scale step up and down (project) | at most 3.3 | 2.826 |  | 2.826 | V | schematic with extracted matrix | met |
+| highest rise of any enable line above vdda through the same steps (project) | at most 0 | 16.42 |  | 16.42 | mV | schematic with extracted matrix | missed, listed as pending |
+| at most one row enable closed at any time while vrefp comes up after vdda and vddl (project) | at most 1 | 1 | 1 | 1 |  | schematic with extracted matrix | met |
+| at most one column enable closed at any time while vrefp comes up after vdda and vddl (project) | at most 1 | 1 | 1 | 1 |  | schematic with extracted matrix | met |
+| exactly one row and one column enable closed once vrefp is up after the supplies (project) | at least 2, at most 2 | 2 | 2 | 2 |  | schematic with extracted matrix | met |
+| peak current from Vref+ while it comes up after vdda and vddl (project) | at most 100 | 61.37 | 66.85 | 73.36 | uA | schematic with extracted matrix | met |
+| worst \|VGS\|, \|VGD\| or \|VDS\| of any regulator device while vdda is held up with the references at 0 V (project) | at most 3.3 | 2.66 | 2.847 | 3.085 | V | schematic with extracted matrix | met |
+| lowest vcore for vdda 3.1 to 3.6 V and core loads from 0 to 0.66 mA (project) | at least 2.9 | 2.964 | 2.965 | 2.966 | V | schematic | met |
+| highest vcore for vdda 3.1 to 3.6 V and core loads from 0 to 0.66 mA (project) | at most 3.05 | 2.968 | 2.969 | 2.97 | V | schematic | met |
+| vdda less vcore at vdda 3.0 V with 0.6 mA (project) | at most 60 | 44.19 | 45.38 | 47.67 | mV | schematic | met |
+| the regulator's own current from vdda, divider and bias included (project) | at most 20 | 12.91 | 15.45 | 19.33 | uA | schematic | met |
+| least loop phase margin of the regulator from no load to full load (project) | at least 45 | 52.68 | 53.22 | 53.56 | deg | schematic | met |
+| DC gain of the regulator's error amplifier (project) | at least 30 | 49.25 | 50.56 | 50.56 | dB | schematic | met |
+| worst \|VGS\|, \|VGD\| or \|VDS\| of any regulator device with vdda up and vrefp at 0 V (project) | at most 3.3 | 3.082 | 3.179 | 3.245 | V | schematic | met |
+| droop of vcore at a full-scale code change (project) | at most 100 | 60.76 | 78.71 | 81.46 | mV | schematic with extracted matrix | met |
+| what is left of the vcore droop 50 ns after the code edge (project) | at most 10 | 5.352 | 25.37 | 25.37 | mV | schematic with extracted matrix | missed, listed as pending |
+| deepest dip of any level shifter node below vss (project) | at most 200 | 69.72 | 69.72 to 69.84 | 89.13 | mV | schematic | met |
+| highest rise of any level shifter node above vcore (project) | at most 200 | 100.3 | 111.6 to 111.9 | 130 | mV | schematic | met |
+| worst \|VGS\| of every hv device of ovars_dac through a full-scale step up and down (project) | at most 3.3 | 3.115 |  | 3.115 | V | schematic with extracted matrix | met |
+| worst \|VGD\| of every hv device of ovars_dac through a full-scale step up and down (project) | at most 3.3 | 3.121 |  | 3.121 | V | schematic with extracted matrix | met |
+| worst \|VDS\| of every hv device of ovars_dac through a full-scale step up and down (project) | at most 3.3 | 3.115 |  | 3.115 | V | schematic with extracted matrix | met |
 | worst recovery slack of the asynchronous resets at the slow and fast corners with 5 % derate (project) | at least 0 | 49.47 | 49.47 | 49.47 | ns | OpenROAD flow, slow and fast | met |
 | worst removal slack of the asynchronous resets at the slow and fast corners with 5 % derate (project) | at least 0 | 0.19 | 0.19 | 0.19 | ns | OpenROAD flow, slow and fast | met |
 
