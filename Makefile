@@ -64,7 +64,7 @@ least: all
 	signoff sim signoff/crossings.toml loop step --corner least --out build/signoff/least
 
 crossings: all
-	signoff sim signoff/crossings.toml tgate level_shifter loop startup regulator --corner $(CROSSINGS) --out build/signoff/crossings
+	signoff sim signoff/crossings.toml tgate level_shifter loop startup regulator regulator_steps regulator_vdda_first --corner $(CROSSINGS) --out build/signoff/crossings
 	signoff sim signoff/crossings.toml switches --corner ss_cold_ls --out build/signoff/crossings_devices
 
 # The references applied before vdda, outside the operating conditions.

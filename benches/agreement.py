@@ -37,7 +37,7 @@ def main():
     model_wave = corner.folder / "model_step.dat"
     model_wave.unlink(missing_ok=True)
     blocks.run_icarus(corner, STEP_TESTBENCH, parameters, f"+step_out={model_wave}", timer)
-    model = blocks.full_scale_settling(model_wave)
+    model = blocks.full_scale_settling(model_wave, blocks.MODEL_STEP_RISE_S, blocks.MODEL_STEP_FALL_S)
 
     # WHOLE DAC ON TRANSISTORS
     step_started = time.monotonic()

@@ -6,8 +6,8 @@ ovars_buffer full-scale steps from the tap source impedance into 2 pF
 Vdda vdda 0 {vdd}
 Vrefp vrefp_src 0 1.3
 Rrefp vrefp_src vrefp 10
-Xreg_rise rise_vcore vrefp vdda 0 ovars_regulator
-Xreg_fall fall_vcore vrefp vdda 0 ovars_regulator
+Xreg_rise rise_vcore vrefp rise_vcore vdda 0 ovars_regulator
+Xreg_fall fall_vcore vrefp fall_vcore vdda 0 ovars_regulator
 Voff off 0 0
 Vfar far 0 0.8
 

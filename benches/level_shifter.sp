@@ -7,7 +7,7 @@ Vvdda vdda_src 0 pwl(0 0 1u {vdd})
 Rvdda vdda_src vdda 1
 Vvrefp vrefp_src 0 pwl(0 0 1u 1.3)
 Rvrefp vrefp_src vrefp 10
-Xreg rail vrefp vdda 0 ovars_regulator
+Xreg rail vrefp rail vdda 0 ovars_regulator
 Rload rail 0 6k
 Vvcore vcore rail 0
 

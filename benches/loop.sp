@@ -4,7 +4,7 @@ ovars_buffer loop gain with the 2 pF load, output at 0.3, 0.8 and 1.3 V
 vdda vdda 0 {vdd}
 vrefp vrefp_src 0 1.3
 rrefp vrefp_src vrefp 10
-xreg vcore vrefp vdda 0 ovars_regulator
+xreg vcore vrefp vcore vdda 0 ovars_regulator
 vmeter vcore buffer_supply 0
 xbias vbp vcore 0 ovars_bias
 

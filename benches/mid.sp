@@ -49,9 +49,27 @@ XLOCOL15 col15 vddl 0 sg13g2_tielo
 Xdut row0 row1 row2 row3 row4 row5 row6 row7 row8 row9 row10 row11 row12 row13 row14 row15 col0 col1 col2 col3 col4 col5 col6 col7 col8 col9 col10 col11 col12 col13 col14 col15 vrefp vrefn out vddl vdda 0 ovars_core
 Cload out 0 2p
 
+* SOLVER
+* This .op needs about 1,000 iterations of dynamic gmin stepping, and KLU factors the matrix of
+* the core with its extracted matrix about seven times as fast as the default solver.
+.option klu
+
 .control
 set num_threads=1
 op
+
+* RUNNING STATE
+* A failed .op falls back to a transient one, which can leave the bias off or a latch half-way,
+* so the rail, both bias blocks and the two closed enables are checked before the figure.
+let rail = v(xdut.vcore)
+let running = (rail gt 2.8) and (rail lt 3.1) and (v(xdut.xbias.vbn) gt 0.4) and (v(xdut.xreg.bias_n) gt 0.4)
+let closed = (v(xdut.rsel8) gt 0.9 * rail) and (v(xdut.rsel_b8) lt 0.1 * rail) and (v(xdut.csel0) gt 0.9 * rail) and (v(xdut.csel_b0) lt 0.1 * rail)
+if running = 0 or closed = 0
+  echo "ERROR: the core is not in its running state at code 128"
+  print v(xdut.vcore) v(xdut.xbias.vbn) v(xdut.xreg.bias_n) v(xdut.rsel8) v(xdut.rsel_b8) v(xdut.csel0) v(xdut.csel_b0)
+  quit 1
+end
+
 * ideal tap 128 of the bench references is 0.8 V, and the LSB is 1 V / 256
 let error_lsb = (v(out) - 0.8) * 256
 echo "error_lsb = $&error_lsb"

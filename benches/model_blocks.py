@@ -38,9 +38,11 @@ BUFFER_HOLD_S = 150e-9
 DELAY_EDGE_S = 250e-9
 
 # FULL-SCALE STEP TIMING
-# the edges of benches/step.sp and model/ovars_step_tb.sv that take 255 and 0, and the hold
-STEP_RISE_S = 250e-9
-STEP_FALL_S = 450e-9
+# the edges that take 255 and 0 in benches/step.sp and in model/ovars_step_tb.sv, and the hold
+STEP_RISE_S = 50e-9
+STEP_FALL_S = 250e-9
+MODEL_STEP_RISE_S = 250e-9
+MODEL_STEP_FALL_S = 450e-9
 STEP_HOLD_S = 200e-9
 
 ERROR_LINE = re.compile(r"\berror\b|\bfatal\b|timestep too small|simulation interrupted", re.IGNORECASE)
@@ -184,14 +186,14 @@ def run_icarus(corner, testbench, parameters, plusarg, timer):
     timer.part(f"Icarus {name}", started)
 
 
-def full_scale_settling(path):
-    """Rising and falling settling times of a waveform with the stimulus of benches/step.sp."""
+def full_scale_settling(path, rise_edge=STEP_RISE_S, fall_edge=STEP_FALL_S):
+    """Rising and falling settling times of a full-scale step up and down, by default that of benches/step.sp."""
     table = read_wrdata(path, ["time", "v(clk)", "v(out)"])
     time_axis, clock, out = table["time"], table["v(clk)"], table["v(out)"]
     lsb = (VREFP - VREFN) * LSB_V
-    rise = settling_time(time_axis, out, code_edge(time_axis, clock, STEP_RISE_S), STEP_HOLD_S,
+    rise = settling_time(time_axis, out, code_edge(time_axis, clock, rise_edge), STEP_HOLD_S,
                          VREFN + 255 * lsb, lsb=lsb)
-    fall = settling_time(time_axis, out, code_edge(time_axis, clock, STEP_FALL_S), STEP_HOLD_S,
+    fall = settling_time(time_axis, out, code_edge(time_axis, clock, fall_edge), STEP_HOLD_S,
                          VREFN, lsb=lsb)
     return rise, fall
 

@@ -4,7 +4,7 @@ ovars_buffer DC transfer in unity gain from 0.3 to 1.3 V
 Vdda vdda 0 {vdd}
 Vrefp vrefp_src 0 1.3
 Rrefp vrefp_src vrefp 10
-Xreg vcore vrefp vdda 0 ovars_regulator
+Xreg vcore vrefp vcore vdda 0 ovars_regulator
 Xbias vbp vcore 0 ovars_bias
 
 * BUFFER

@@ -8,7 +8,7 @@ Vdda vdda 0 {vdd}
 Vddl vddl 0 {vddl}
 Vrefp vrefp_src 0 1.3
 Rrefp vrefp_src vrefp 10
-Xreg vcore vrefp vdda 0 ovars_regulator
+Xreg vcore vrefp vcore vdda 0 ovars_regulator
 Vtap tap 0 0.3
 
 * CLOCK, RESET AND CODE

@@ -53,17 +53,20 @@ Cload out 0 2p
 
 .control
 set num_threads=1
-op
+noise v(out) Vrefp dec 20 1 1meg
 
+* TAP CHECK
 * A dead buffer or a wrong tap is quiet too, so the output must sit within 8 LSB of the
-* ideal tap 128 (0.8 V) before a noise figure is given.
-let tap_error_lsb = abs(v(out) - 0.8) * 256
+* ideal tap 128 (0.8 V) before a noise figure is given. .noise solves its own operating point,
+* which takes about 1,000 iterations of gmin stepping, so the output is read from it as the
+* drain voltage of the output NMOS (source on vss) rather than from a second .op.
+let out_op = @n.xdut.xbuf.xdriver.nsg13_hv_nmos[vds]
+let tap_error_lsb = abs(out_op - 0.8) * 256
 if tap_error_lsb > 8
   echo "ERROR: output is $&tap_error_lsb LSB from tap 128, so the core is not working"
   quit 1
 end
 
-noise v(out) Vrefp dec 20 1 1meg
 setplot noise2
 let out_uvrms = onoise_total * 1e6
 echo "out_uvrms = $&out_uvrms"

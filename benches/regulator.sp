@@ -1,11 +1,11 @@
-ovars_regulator: vcore range, dropout, own current, loop, floor and sink
+ovars_regulator: vcore range, dropout, own current, loop at every supply, floor and sink
 
 * SUPPLIES AND REFERENCE
 vsupply vdda 0 {vdd}
 vreference reference 0 1.3
 rreference reference vrefp 10
 
-xdut vcore vrefp vdda 0 ovars_regulator
+xdut vcore vrefp vcore vdda 0 ovars_regulator
 
 * LOAD
 iload vcore 0 0
@@ -36,7 +36,7 @@ let crossover_mhz = -1
 let dropout_mv = -1e3
 let vcore_floor_v = -1e3
 let floor_device_max_v = -1e3
-let sink_vcore_v = -1e3
+let sink_dc_vcore_v = -1e3
 let states = 0
 
 * RANGE AND OWN CURRENT
@@ -73,19 +73,19 @@ foreach supply 3.1 3.3 3.6 3.0
 end
 
 * SINK
-* 100 uA pushed into vcore in place of the load. A lone op here can fall back to a
+* 0.5 mA pushed into vcore in place of the load. A lone op here can fall back to a
 * transient op that leaves the sink off, so the push is swept up from no load and the
 * sink current is checked.
 alter vsupply dc=3.6
 save all @n.xdut.xsink.nsg13_hv_nmos[ids]
-dc iload 0 -100e-6 -5e-6
+dc iload 0 -500e-6 -5e-6
 let last = length(v(vcore)) - 1
 let sink_ua = @n.xdut.xsink.nsg13_hv_nmos[ids][last] * 1e6
-if sink_ua lt 90
-  echo "ERROR: the sink carries $&sink_ua uA with 100 uA pushed into vcore"
+if sink_ua lt 450
+  echo "ERROR: the sink carries $&sink_ua uA with 0.5 mA pushed into vcore"
   quit 1
 end
-let sink_vcore_v = v(vcore)[last]
+let sink_dc_vcore_v = v(vcore)[last]
 let states = states + 1
 alter iload dc=0
 
@@ -105,10 +105,11 @@ let states = states + 1
 * Worst |VGS|, |VGD| and |VDS| of every regulator device from its own operating point
 set nmos = ( xbias_n1 xbias_n2 xstart_off xstart_inject xstack_n1 xstack_n2 xload_left )
 set nmos = ( $nmos xload_right xturn xout_n xfloor xfollow_n xsink_load xsink_mirror xsink_c xsink xdecap )
-set nmos = ( $nmos xboost_sense xboost_diode1 xboost_diode2 xboost xtrack_n )
+set nmos = ( $nmos xboost_sense xboost_diode1 xboost_diode2 xboost xboost_cascode_n xtrack_n )
+set nmos = ( $nmos xsink_rep1 xsink_rep2 xsink_keep xsink_floor xsink_casc xwake_reset xwake_switch xwake_limit )
 set pmos = ( xbias_p1 xbias_p2 xstart_up1 xstart_up2 xstack_p xstand_p xtail xin_fb xin_ref )
 set pmos = ( $pmos xturn_p xout_p xclamp xlag_c xsource xfollow xpass xsink_tail xsink_in xsink_ref )
-set pmos = ( $pmos xboost_up xboost_cascode xtrack_src xtrack_p )
+set pmos = ( $pmos xboost_up xboost_cascode xtrack_src xtrack_p xsink_hold_p xsink_fold_clamp )
 let worst = 0
 foreach device $nmos
   let vgs = abs(@n.xdut.{$device}.nsg13_hv_nmos[vgs])
@@ -139,7 +140,7 @@ if vcore_min_v gt 1e2 or vcore_max_v lt -1e2 or supply_current_ua lt -1e2 or dro
   echo "ERROR: a DC figure was not measured"
   quit 1
 end
-if vcore_floor_v lt -1e2 or floor_device_max_v lt -1e2 or sink_vcore_v lt -1e2
+if vcore_floor_v lt -1e2 or floor_device_max_v lt -1e2 or sink_dc_vcore_v lt -1e2
   echo "ERROR: the floor or sink state was not measured"
   quit 1
 end
@@ -149,7 +150,7 @@ echo "dropout_mv = $&dropout_mv"
 echo "supply_current_ua = $&supply_current_ua"
 echo "vcore_floor_v = $&vcore_floor_v"
 echo "floor_device_max_v = $&floor_device_max_v"
-echo "sink_vcore_v = $&sink_vcore_v"
+echo "sink_dc_vcore_v = $&sink_dc_vcore_v"
 
 * LOOP
 * The DC figures above are printed before the loop is broken, so that a divider fault that
@@ -157,12 +158,12 @@ echo "sink_vcore_v = $&sink_vcore_v"
 destroy all
 alter vreference dc=1.3
 alter iload dc=0
-foreach supply 3.3 3.0
+foreach supply 3.1 3.6 3.0 3.3
   alter vsupply dc=$supply
   if $supply = 3.0
     set loads = ( 0.6e-3 )
   else
-    set loads = ( 0 10e-6 0.66e-3 )
+    set loads = ( 0 10e-6 0.1e-3 0.3e-3 0.66e-3 )
   end
   foreach load $loads
     alter iload dc=$load
@@ -190,10 +191,10 @@ foreach supply 3.3 3.0
     if $supply = 3.0 and low_gain_db lt 20
       echo "state: vdda 3.0 V is in dropout (loop gain $&low_gain_db dB), no phase margin taken"
     end
-    * At 3.3 V a loop gain that low means vcore has lost regulation (a divider fault, for
+    * From 3.1 V up a loop gain that low means vcore has lost regulation (a divider fault, for
     * example). Its margin is counted as 0 deg, so the run still prints its figures and fails.
-    if $supply = 3.3 and low_gain_db lt 20
-      echo "state: vdda 3.3 V, load $load A, no loop (loop gain $&low_gain_db dB), phase margin counted as 0 deg"
+    if $supply ne 3.0 and low_gain_db lt 20
+      echo "state: vdda $supply V, load $load A, no loop (loop gain $&low_gain_db dB), phase margin counted as 0 deg"
       let phase_margin_deg = 0
       let amp_gain_db = (amp_db lt amp_gain_db) * amp_db + (amp_db ge amp_gain_db) * amp_gain_db
       let crossover_mhz = 0
@@ -213,7 +214,7 @@ foreach supply 3.3 3.0
       let phase_margin_deg = (margin lt phase_margin_deg) * margin + (margin ge phase_margin_deg) * phase_margin_deg
       if $supply = 3.3
         let amp_gain_db = (amp_db lt amp_gain_db) * amp_db + (amp_db ge amp_gain_db) * amp_gain_db
-        * full load comes last
+        * 3.3 V and full load come last
         let crossover_mhz = unity_mhz
       end
     end

@@ -7,7 +7,7 @@ vramp ramp 0 dc {vdd} pwl(0 0 1u {vdd})
 rsource ramp vdda 1
 vrefp vrefp_src 0 dc 1.3 pwl(0 0 1u 1.3)
 rrefp vrefp_src vrefp 10
-xreg vcore vrefp vdda 0 ovars_regulator
+xreg vcore vrefp vcore vdda 0 ovars_regulator
 vbiassupply vcore vcore_bias 0
 
 xbias vbp vcore_bias 0 ovars_bias

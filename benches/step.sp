@@ -15,13 +15,15 @@ Vrefn vrefn_src 0 0.3
 Rrefn vrefn_src vrefn 10
 
 * CLOCK, RESET AND CODE
-* The register leaves reset on the edges at 50 and 150 ns. Code edges at 250 ns (255 taken)
-* and 450 ns (0 taken), each code held 200 ns.
-Vclk clk_src 0 PULSE(0 {vddl} 49.75n 0.5n 0.5n 49.5n 100n)
+* Code edges at 50 ns (255 taken) and 250 ns (0 taken), each code held 200 ns. The reset is let
+* go through two flip-flops, so two start-up edges at 20 and 35 ns come ahead of the first code
+* edge.
+Vstart clk_start 0 PWL(0 0 19.75n 0 20.25n {vddl} 24.75n {vddl} 25.25n 0 34.75n 0 35.25n {vddl} 39.75n {vddl} 40.25n 0)
+Vclk clk_src clk_start PULSE(0 {vddl} 49.75n 0.5n 0.5n 49.5n 100n)
 Rclk clk_src clk 100
-Vrst rst_src 0 PWL(0 0 20n 0 20.5n {vddl})
+Vrst rst_src 0 PWL(0 0 10n 0 10.5n {vddl})
 Rrst rst_src rst_n 100
-Vcode code_src 0 PWL(0 0 200n 0 200.5n {vddl} 400n {vddl} 400.5n 0)
+Vcode code_src 0 PWL(0 0 0.5n {vddl} 200n {vddl} 200.5n 0)
 Rd0 code_src d0 100
 Rd1 code_src d1 100
 Rd2 code_src d2 100
@@ -34,6 +36,10 @@ Rd7 code_src d7 100
 Xdut clk rst_n d0 d1 d2 d3 d4 d5 d6 d7 vrefp vrefn out vdda vddl 0 ovars_dac
 Cload out 0 2p
 
+* SOLVER
+* KLU factors the whole DAC with its extracted matrix about twice as fast as the default solver.
+.option klu
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -41,12 +47,12 @@ set wr_vecnames
 save clk out xdut.xcore.vcore @n.xdut.xcore.xbuf.xdriver.nsg13_hv_nmos[ids]
 * ngspice caps the time step at the print step unless a largest step is given. 0.2 ns gives the
 * same settling times as 0.1 ns within 0.02 ns, in two thirds of the run time.
-tran 0.1n 655n 0 0.2n
+tran 0.1n 455n 0 0.2n
 wrdata step.dat v(clk) v(out)
 
 * OUTPUT STAGE CURRENT
 * The least drain current of the output NMOS while the buffer slews both ways
-meas tran output_stage_min min @n.xdut.xcore.xbuf.xdriver.nsg13_hv_nmos[ids] from=240n to=650n
+meas tran output_stage_min min @n.xdut.xcore.xbuf.xdriver.nsg13_hv_nmos[ids] from=40n to=450n
 let output_stage_min_ua = output_stage_min * 1e6
 echo "output_stage_min_ua = $&output_stage_min_ua"
 
@@ -56,12 +62,12 @@ set measures = ( rail_before_rise rail_low_rise rail_after_rise rail_before_fall
 foreach name $measures
   let $name = -1e30
 end
-meas tran rail_before_rise find v(xdut.xcore.vcore) at=249n
-meas tran rail_low_rise min v(xdut.xcore.vcore) from=249n to=300n
-meas tran rail_after_rise find v(xdut.xcore.vcore) at=300n
-meas tran rail_before_fall find v(xdut.xcore.vcore) at=449n
-meas tran rail_low_fall min v(xdut.xcore.vcore) from=449n to=500n
-meas tran rail_after_fall find v(xdut.xcore.vcore) at=500n
+meas tran rail_before_rise find v(xdut.xcore.vcore) at=49n
+meas tran rail_low_rise min v(xdut.xcore.vcore) from=49n to=100n
+meas tran rail_after_rise find v(xdut.xcore.vcore) at=100n
+meas tran rail_before_fall find v(xdut.xcore.vcore) at=249n
+meas tran rail_low_fall min v(xdut.xcore.vcore) from=249n to=300n
+meas tran rail_after_fall find v(xdut.xcore.vcore) at=300n
 foreach name $measures
   if $name lt -1e20
     echo "ERROR: measure $name failed"

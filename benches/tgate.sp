@@ -6,7 +6,7 @@ ovars_tgate on-resistance at 0.3, 0.8 and 1.3 V
 Vdda vdda 0 {vdd}
 Vrefp vrefp_src 0 1.3
 Rrefp vrefp_src vrefp 10
-Xreg vcore vrefp vdda 0 ovars_regulator
+Xreg vcore vrefp vcore vdda 0 ovars_regulator
 Iload vcore 0 0.6m
 Een en_rail 0 vcore 0 1
 Vdroop en_rail en 0.1

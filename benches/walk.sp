@@ -43,6 +43,10 @@ Rd7 d7_src d7 100
 Xdut clk rst_n d0 d1 d2 d3 d4 d5 d6 d7 vrefp vrefn out vdda vddl 0 ovars_dac
 Cload out 0 2p
 
+* SOLVER
+* KLU factors the whole DAC with its extracted matrix about twice as fast as the default solver.
+.option klu
+
 .control
 set num_threads=1
 set wr_singlescale

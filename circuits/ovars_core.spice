@@ -46,7 +46,7 @@ XBIAS vbp vcore vss ovars_bias
 
 * CORE RAIL
 * Every block above runs from vcore, so no hv device behind the regulator sees vdda.
-XREG vcore vrefp vdda vss ovars_regulator
+XREG vcore vrefp vcore vdda vss ovars_regulator $ wake held high until the power-down mode drives it
 
 * WIRE LOAD ESTIMATES
 * Kept out of the leaf cells, so that LVS of a drawn block sees none of them. The matrix is

@@ -1,4 +1,4 @@
-.subckt ovars_regulator vcore vrefp vdda vss
+.subckt ovars_regulator vcore vrefp wake vdda vss
 
 * BIAS
 * Self-biased mirror with K = 4, set by xbias_r to about 0.5 uA a unit.
@@ -45,25 +45,39 @@ xout_n drive left vss vss sg13_hv_nmos w=3u l=2u ng=3 as=0.72p ad=0.72p ps=5.44u
 xclamp vss vbp drive drive sg13_hv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 
 * SLEW BOOST
-* The amplifier alone moves lag at about 0.18 V/us. xboost_sense draws five times the right
-* branch current against one unit, so boost_sense rises once fb is about 75 mV below vrefp
-* (vcore about 0.17 V low, at start-up or a large load step), and xboost then pulls lag down
-* with a few tens of uA. It stays off in regulation. xboost_cascode keeps xboost_up below
-* 3.3 V VDS, and the diode pair holds boost_sense near 1.1 V.
+* The amplifier alone moves lag at about 0.18 V/us. xboost_sense draws 1.5 times the right
+* branch current against one unit, so boost_sense rises once fb is about 25 mV below vrefp
+* (vcore about 60 mV low, at start-up or a load step), and xboost then pulls lag down with
+* about 15 uA. It stays off in regulation. xboost_cascode keeps xboost_up below 3.3 V VDS,
+* and the diode pair holds boost_sense near 1.1 V. lag follows a vdda ramp through xlag_c,
+* so xboost_cascode_n holds xboost's drain near 1 V and takes the rest of lag itself.
 xboost_up boost_top vbp vdda vdda sg13_hv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one unit
 xboost_cascode boost_sense vstack boost_top vdda sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xboost_sense boost_sense right vss vss sg13_hv_nmos w=5u l=2u ng=5 as=1.1p ad=1.1p ps=8.2u pd=8.2u $ five times xload_right
+xboost_sense boost_sense right vss vss sg13_hv_nmos w=1.5u l=2u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ 1.5 times xload_right, far enough from one unit to stay off with mirror mismatch
 xboost_diode1 boost_sense boost_sense boost_mid vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xboost_diode2 boost_mid boost_mid vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xboost lag boost_sense vss vss sg13_hv_nmos w=1u l=3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long L against an overshoot once it lets go
+xboost_cascode_n lag vstack boost_drain vss sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xboost boost_drain boost_sense vss vss sg13_hv_nmos w=1u l=3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long L against an overshoot once it lets go
+
+* WAKE
+* At power-down exit the core current returns within 0.5 us, faster than the loop can move
+* lag. The rising wake edge lifts wake_kick through xwake_c, and until xwake_reset has
+* drained it (about 1 us) xwake_limit pulls about 8 uA from lag through xboost_cascode_n, so
+* lag is on its way before the current arrives. The pull is sized so that vcore stays below
+* 3.05 V if the current never comes. The falling edge drives wake_kick below vss, where the
+* drain junctions clamp it. Nothing here conducts in steady state.
+xwake_c wake wake_kick cap_cmim w=13u l=13u $ about 0.25 pF
+xwake_reset wake_kick bias_n vss vss sg13_hv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one bias unit sets the pulse length
+xwake_switch boost_drain wake_kick wake_limit vss sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xwake_limit wake_limit bias_n vss vss sg13_hv_nmos w=16u l=8u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ 16 bias units, the pull current
 
 * LAG NETWORK
 * The DC gain is needed only at low frequency. Above the zero, xlag_r sets the mid-band gain,
 * which holds vcore against the code-dependent core current (about 20 uA) for the microseconds
-* that the lag node takes to follow. The zero (about 37 kHz) lies well below the no-load
-* crossover of about 0.3 MHz.
-xlag_r drive lag vss rppd w=0.5u l=216u b=0 $ about 225 kOhm, three times the first cut
-xlag_c vdda lag vdda vdda sg13_hv_pmos w=200u l=20u ng=10 as=44p ad=38p ps=244.4u pd=203.8u $ about 19 pF
+* that the lag node takes to follow. The zero (about 75 kHz) lies below the no-load crossover
+* of about 0.45 MHz.
+xlag_r drive lag vss rppd w=0.5u l=216u b=0 $ 432 squares, about 112 kOhm
+xlag_c vdda lag vdda vdda sg13_hv_pmos w=200u l=20u ng=10 as=44p ad=38p ps=244.4u pd=203.8u $ 4,000 um2, about 19 pF
 
 * FLOOR
 * Follower from vdda that holds vcore about one VGS below vstack while vrefp is low, and
@@ -81,7 +95,7 @@ xtrack_n vdda track vcore vss sg13_hv_nmos w=20u l=0.6u ng=2 as=4.3p ad=3.4p ps=
 
 * GATE DRIVER
 * Source follower, so the pass gate pole stays far above the crossover.
-xsource pgate vbp vdda vdda sg13_hv_pmos w=12u l=4u ng=12 as=2.58p ad=2.28p ps=19.16u pd=16.56u $ twelve units, about 5 uA
+xsource pgate vbp vdda vdda sg13_hv_pmos w=7u l=4u ng=7 as=1.5p ad=1.3p ps=11.5u pd=9.9u $ seven units, about 3 uA
 xfollow follow drive pgate pgate sg13_hv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ wide for a low VSG, so pgate reaches about 0.8 V in dropout
 xfollow_n follow follow vss vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
@@ -106,8 +120,8 @@ xdiv_top6 div5 div6 vss rppd w=0.5u l=100u b=0
 xdiv_top7 div6 div7 vss rppd w=0.5u l=100u b=0
 xdiv_top8 div7 div8 vss rppd w=0.5u l=100u b=0
 xdiv_top9 div8 fb vss rppd w=0.5u l=100u b=0
-xdiv_mid fb sense vss rppd w=0.5u l=14u b=0
-xdiv_bot1 sense div10 vss rppd w=0.5u l=86u b=0
+xdiv_mid fb sense vss rppd w=0.5u l=12u b=0
+xdiv_bot1 sense div10 vss rppd w=0.5u l=88u b=0
 xdiv_bot2 div10 div11 vss rppd w=0.5u l=100u b=0
 xdiv_bot3 div11 div12 vss rppd w=0.5u l=100u b=0
 xdiv_bot4 div12 div13 vss rppd w=0.5u l=100u b=0
@@ -116,18 +130,46 @@ xdiv_bot6 div14 div15 vss rppd w=0.5u l=100u b=0
 xdiv_bot7 div15 vss vss rppd w=0.5u l=100u b=0
 
 * SINK
-* Second OTA on the sense tap. Its output is the sink gate, which stays at vss while vcore
-* is below about 3.03 V. Its tail runs from vcore, so the sink stays off on the floor, where
-* sense already sits above a low vrefp.
-xsink_tail sink_tail vss vcore vcore sg13_hv_pmos w=0.5u l=40u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ about 0.5 uA at vcore 3 V
+* Second OTA on the sense tap. Its output is the sink gate, which stays just below the sink's
+* threshold while vcore is below about 3.02 V. The 50 mV to the main loop's target is about
+* four sigma of the two amplifiers' random offsets, so the sink does not fight the pass
+* device. Its tail runs from vcore, so the sink stays off on the floor, where sense already
+* sits above a low vrefp.
+xsink_tail sink_tail vss vcore vcore sg13_hv_pmos w=3u l=40u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ about 2.4 uA at vcore 3 V
+* On the floor the tail barely conducts, and the drain leakage of the wide tail pulled
+* sink_tail to -3.7 V while vrefp rose after vdda. xsink_floor holds it within a VGS of vss.
+xsink_floor sink_tail vss vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsink_in sink_left sense sink_tail vdda sg13_hv_pmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xsink_ref sink_gate vrefp sink_tail vdda sg13_hv_pmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xsink_load sink_left sink_left vss vss sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsink_mirror sink_gate sink_left vss vss sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsink_c vss sink_gate vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ small, so the sink turns on within about 50 ns
-xsink vcore sink_gate vss vss sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xsink_mirror sink_fold sink_left vss vss sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsink_c vss sink_gate vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsink vcore sink_gate vss vss sg13_hv_nmos w=16u l=0.6u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ 0.5 mA at about 1.1 V of gate
+
+* Sink gate floor. From vss the sink gate would need 0.5 V of slew before the sink conducts,
+* and vcore would rise far above the threshold meanwhile. xsink_keep therefore holds
+* sink_gate one replica VGS above vss while the OTA pulls it down, so the idle sink carries
+* about 0.5 uA (0.8 uA at fast_hot) and conducts after a few tens of mV.
+xsink_hold_p sink_hold vbp vdda vdda sg13_hv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half a bias unit
+xsink_rep1 sink_hold sink_hold sink_rep vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ replica of xsink_keep
+xsink_rep2 sink_rep sink_rep vss vss sg13_hv_nmos w=16u l=0.6u ng=4 as=4.2p ad=3.0p ps=24.9u pd=16.6u $ same width as xsink
+xsink_keep vcore sink_hold sink_gate vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* Sink compensation. xsink_cc splits the sink gate pole from the pole of vcore as a Miller
+* capacitor would, but it feeds vcore back into sink_fold, the low-impedance source of
+* xsink_casc, instead of onto the sink gate. The gate then carries only its own capacitance and
+* follows the OTA within tens of nanoseconds when current is pushed into vcore.
+xsink_casc sink_gate sink_hold sink_fold vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ gate on the replica stack
+xsink_cc vcore sink_fold cap_cmim w=18u l=18u $ about 0.49 pF
+
+* While vcore sits on its floor the sink OTA is starved, and xsink_cc would carry sink_fold up
+* with vcore and cut off xsink_casc as vrefp comes up. xsink_fold_clamp holds sink_fold within
+* about one |VTp| of vss. xsink_lift lifts the sink gate while vcore rises at several V/us, as
+* it does when vrefp comes up after vdda, where vcore otherwise overshot to 3.13 V at ss, -20 C.
+xsink_fold_clamp vss vss sink_fold sink_fold sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ a few nA in regulation
+xsink_lift vcore sink_gate cap_cmim w=3u l=3u $ about 15 fF
 
 * DECOUPLING
-xdecap vss vcore vss vss sg13_hv_nmos w=1320u l=10u ng=132 as=253.8p ad=250.8p ps=1390.76u pd=1370.16u $ about 60 pF, 2.9 pC code change with under 80 mV droop
+xdecap vss vcore vss vss sg13_hv_nmos w=1320u l=10u ng=132 as=253.8p ad=250.8p ps=1390.76u pd=1370.16u $ 13,200 um2, about 60 pF, 2.9 pC code change with under 100 mV droop
 
 .ends ovars_regulator

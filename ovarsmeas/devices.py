@@ -149,6 +149,16 @@ def check_fine_steps(time, windows):
                                "above the 10 ps largest step")
 
 
+def check_largest_step(time, start, stop, largest_allowed):
+    """Print the steps written from start to stop and refuse one above largest_allowed."""
+    smallest, largest, count = step_sizes(time, start, stop)
+    print(f"# steps from {start * 1e9:.1f} to {stop * 1e9:.1f} ns: {count}, "
+          f"{smallest * 1e12:.3f} to {largest * 1e12:.3f} ps")
+    if largest > largest_allowed * (1 + STEP_TOLERANCE):
+        raise MeasureError(f"a step of {largest * 1e12:.3f} ps from {start * 1e9:.1f} to {stop * 1e9:.1f} ns, "
+                           f"above the {largest_allowed * 1e12:.3f} ps largest step")
+
+
 def held_worst(table, devices, start, stop):
     """Worst |VGS|, |VGD| or |VDS| over the devices from start to stop, as (volts, device, kind, time)."""
     time = table["time"]
@@ -198,6 +208,8 @@ def main():
     hold.add_argument("--only", required=True, help="start of the names of the devices to judge, such as xdut.xcore.xreg.")
     hold.add_argument("--during", type=window, required=True, help="the state, as START:STOP")
     hold.add_argument("--figure", required=True, help="name of the printed figure")
+    hold.add_argument("--largest-step", type=seconds,
+                      help="refuse a run that wrote a step above this anywhere in the state, such as 1n")
     args = parser.parse_args()
 
     if args.command == "hold":
@@ -215,6 +227,8 @@ def main():
             raise MeasureError(f"no hv device under {args.only} in {args.listing}")
         table = read_wrdata(args.data)
         volts, name, kind, when = held_worst(table, chosen, *args.during)
+        if args.largest_step is not None:
+            check_largest_step(table["time"], *args.during, args.largest_step)
         print(f"# {len(chosen)} hv devices under {args.only}, worst |{kind.upper()}|: {name} at {when * 1e9:.1f} ns")
         print(f"{args.figure} = {volts:.4f}")
         return

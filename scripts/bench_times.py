@@ -1,7 +1,17 @@
 #!/usr/bin/env python3
-# Prints the wall time of each bench run that signoff left in its output folder, slowest first.
+# Prints the wall time of the bench runs that signoff left in its output folder, slowest bench first.
+import subprocess
 import sys
 from pathlib import Path
+
+
+def run_start(start, log):
+    """Creation time of the run's log where the file system keeps it, else the time its deck or command was written."""
+    # signoff can write a deck before a core is free for it, and ngspice opens the log as it starts
+    birth = subprocess.run(["stat", "-c", "%W", str(log)], capture_output=True, text=True).stdout.strip()
+    if birth.isdigit() and int(birth) > 0:
+        return float(birth)
+    return start.stat().st_mtime
 
 
 def main():
@@ -16,19 +26,31 @@ def main():
             print(f"{start.parent}: no {log_name}", file=sys.stderr)
             sys.exit(1)
         bench, corner = start.parent.parent.name, start.parent.name
-        runs.append((log.stat().st_mtime - start.stat().st_mtime, bench, corner))
+        began = run_start(start, log)
+        runs.append((log.stat().st_mtime - began, bench, corner, began))
     if not runs:
         print(f"no bench runs under {spec}", file=sys.stderr)
         sys.exit(1)
 
-    slowest = {}
-    for seconds, bench, corner in runs:
-        if seconds > slowest.get(bench, (0.0, ""))[0]:
-            slowest[bench] = (seconds, corner)
-    print("bench times (wall clock, slowest run of each bench):")
-    for bench, (seconds, corner) in sorted(slowest.items(), key=lambda item: -item[1][0]):
-        print(f"  {bench:14s} {seconds / 60:6.1f} min  at {corner}")
-    total = sum(seconds for seconds, _, _ in runs)
+    # PER BENCH
+    # first: when the bench's first run started, in minutes after the earliest run
+    earliest = min(began for _, _, _, began in runs)
+    benches = {}
+    for seconds, bench, corner, began in runs:
+        entry = benches.setdefault(bench, {"count": 0, "sum": 0.0, "slowest": 0.0, "corner": "", "first": began})
+        entry["count"] += 1
+        entry["sum"] += seconds
+        entry["first"] = min(entry["first"], began)
+        if seconds >= entry["slowest"]:
+            entry["slowest"], entry["corner"] = seconds, corner
+    print("bench times (wall clock, minutes):")
+    print(f"  {'bench':20s} {'runs':>4s} {'sum':>7s} {'slowest':>8s} {'first':>6s}  slowest at")
+    for bench, entry in sorted(benches.items(), key=lambda item: -item[1]["sum"]):
+        first = (entry["first"] - earliest) / 60
+        print(f"  {bench:20s} {entry['count']:4d} {entry['sum'] / 60:7.1f} {entry['slowest'] / 60:8.1f} {first:6.1f}  "
+              f"{entry['corner']}")
+
+    total = sum(seconds for seconds, _, _, _ in runs)
     print(f"  all {len(runs)} runs together: {total / 60:.1f} min")
 
 

@@ -170,7 +170,7 @@ def plot_corners(run, bench, x, y, labels, out):
 
 
 def plot_step(run, out):
-    labels = ("time (ns); code edges at 250 ns and 450 ns", "out (V)", "Full-scale step, 2 pF")
+    labels = ("time (ns); code edges at 50 ns and 250 ns", "out (V)", "Full-scale step, 2 pF")
     plot_corners(run, "step", ("time", 1e9), ("v(out)", 1.0), labels, out)
 
 

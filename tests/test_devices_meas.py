@@ -236,3 +236,12 @@ def test_hold_refuses_a_missing_node(tmp_path):
     result = hold_chain(tmp_path, table)
     assert result.returncode != 0
     assert " = " not in result.stdout
+
+
+@pytest.mark.parametrize("largest, passes", [("1n", True), ("0.9n", False)])
+def test_hold_refuses_a_written_step_above_the_largest(tmp_path, largest, passes):
+    listing(tmp_path / "chain.lis", 3)
+    save(tmp_path / "chain.dat", chain_table(3))
+    result = hold(tmp_path, "--only", "x", "--during", "0:8n", "--largest-step", largest, "--figure", "held_max_v")
+    assert (result.returncode == 0) == passes
+    assert ("held_max_v" in result.stdout) == passes

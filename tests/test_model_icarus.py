@@ -13,7 +13,7 @@ from ovarsmeas.model import ramp_values, write_parameters
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
-from model_blocks import full_scale_settling  # noqa: E402
+from model_blocks import MODEL_STEP_FALL_S, MODEL_STEP_RISE_S, full_scale_settling  # noqa: E402
 
 MODEL = ROOT / "model/ovars_core_model.sv"
 RTL = ROOT / "rtl/ovars_logic.sv"
@@ -63,7 +63,7 @@ def test_step_follows_its_parameters(tmp_path, sr_up, sr_down):
     scalars = dict(SCALARS, sr_up=sr_up, sr_down=sr_down)
     run = simulate(tmp_path, "model/ovars_step_tb.sv", ideal_taps(), scalars, "step_out")
     assert run.returncode == 0, run.stdout + run.stderr
-    rise, fall = full_scale_settling(tmp_path / "out.dat")
+    rise, fall = full_scale_settling(tmp_path / "out.dat", MODEL_STEP_RISE_S, MODEL_STEP_FALL_S)
     size = (1 - 2e-3) * 255 * LSB_V
     expected = [model_settling(3e-9, rate, 0.12, 6e-9, size) for rate in (sr_up, sr_down)]
     assert rise == pytest.approx(expected[0], abs=0.1e-9)
