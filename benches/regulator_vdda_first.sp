@@ -11,10 +11,10 @@ rreference reference vrefp 10
 xdut vcore vrefp vcore vdda 0 ovars_regulator
 
 * LOAD
-* With the references down, the whole core draws about 2 uA from its 0.45 V floor at fast_hot,
-* the corner with the most leakage. rload draws the same there, and unlike a current source it
-* does not pull vcore below vss before vdda is up.
-rload vcore 0 220k
+* With the references down, the whole core holds vcore near 0.45 V at fast_hot, the corner with
+* the most leakage, where it draws 2 to 4 uA. rload draws 4 uA at 0.41 V, so it bounds the core,
+* and unlike a current source it does not pull vcore below vss before vdda is up.
+rload vcore 0 100k
 cload vcore 0 2p
 
 .control

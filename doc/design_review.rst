@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan by hand and reported only faults they could show. A second reading of the plan added S1 and S2, and a second review of the revised plan added R11 to R19. A third round read the built project and the plan for the work beyond the specification (the core rail, the second channel and power-down) and added R20 to R33. The table keeps each failing case, its severity, the fix, and the test or run that covers it. A cover that is not built yet is marked so.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan by hand and reported only faults they could show. A second reading of the plan added S1 and S2, and a second review of the revised plan added R11 to R19. A third round read the built project and the plan for the work beyond the specification (the core rail, the second channel and power-down) and added R20 to R33. A fourth round ran short transients of the regulator as built and added R34 to R38. The table keeps each failing case, its severity, the fix, and the test or run that covers it. A cover that is not built yet is marked so.
 
 .. list-table::
    :header-rows: 1
@@ -166,7 +166,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - serious
      - Cutting the core current leaves a PMOS pass device unable to pull vcore down, so vcore rises above 3.3 V.
      - An hv NMOS sink on vcore above about 3.05 V, an error amplifier with at least 30 dB of DC gain, the core current ramped at power-down.
-     - regulator bench (sink_vcore_v, row regulator_gain, row regulator_vcore_high); the run through power-down is not built yet.
+     - regulator bench (rows sink_dc, regulator_gain and regulator_vcore_high), regulator_steps bench (rows regulator_entry and sink_push). The run through power-down is not built yet.
    * - R30
      - serious
      - vdda up with the references at 0 V puts vcore at 0 V and the whole vdda across the pass device.
@@ -187,3 +187,28 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - The latch node dipped 0.26 to 0.28 V below vss, which on a 3.05 V rail still overstresses the drivers.
      - The redrawn shifter holds every internal node within 0.2 V of its rails.
      - level_shifter bench (rows shifter_node_low and shifter_node_high).
+   * - R34
+     - serious
+     - At power-down exit the core current returns from 10 uA to 0.55 mA in 0.5 us, faster than the error amplifier moves the lag node, and vcore fell to 2.64 V at typical.
+     - A wake input (wake, high while the core is powered) whose rising edge pulls about 8 uA from the lag node for about 1 us, with no standing current. The slew boost acts on about 60 mV of droop instead of 170 mV. The power-down circuit must start the core current 0.3 us after the wake edge. wake is tied to vcore in ovars_core until power-down is built.
+     - regulator_steps bench at every corner and at vdda 3.0, 3.3 and 3.6 V (rows regulator_exit, regulator_exit_dropout, regulator_entry, regulator_wake_alone).
+   * - R35
+     - serious
+     - With the pass device off the sink loop had no compensation and rang at 0.5 V peak to peak with 0.49 mA pushed into vcore.
+     - The sink gate is held one replica VGS above vss, and the sink loop is compensated through a cascode (0.49 pF from vcore into the cascode source), so the gate carries only its own capacitance. The threshold stays about 50 mV above the main loop.
+     - regulator_steps bench (rows sink_phase_margin and sink_push, sink_ringing_mv printed), regulator bench (row sink_dc at 0.5 mA).
+   * - R36
+     - moderate
+     - The loop was judged at vdda 3.3 V only, and at 3.6 V and full load it had 42 to 45 deg.
+     - The gate driver's source current is 7 units instead of 12. The loop is taken at vdda 3.1, 3.3 and 3.6 V with loads of 0, 10 uA, 0.1, 0.3 and 0.66 mA, and the row takes the worst.
+     - regulator bench (row regulator_phase_margin) at every corner and in make crossings.
+   * - R37
+     - moderate
+     - The comments gave xlag_r as 225 kOhm and the notes gave the decoupling as 6,600 um2, and the regulator's capacitor area was not printed.
+     - The comments and notes give the drawn values. The area of the regulator's devices is printed from its netlist, and a study of smaller decoupling capacitors is recorded in the verification note.
+     - regulator_vdda_first bench log (ovarsmeas.area), README.
+   * - R38
+     - minor
+     - With vdda ramped to 3.6 V before the references, xboost's drain reached 3.30 V, and vcore overshot to 3.19 V when the references rose.
+     - xboost is cascoded. A 15 fF capacitor from vcore lifts the sink gate, so the sink catches the overshoot.
+     - regulator_vdda_first bench at every corner and in make crossings (row regulator_vdda_first, vcore_first_peak_v printed).

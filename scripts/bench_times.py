@@ -14,8 +14,8 @@ def run_start(start, log):
     return start.stat().st_mtime
 
 
-def main():
-    spec = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/ovars/spec")
+def collect(spec):
+    """Every deck and command run below one signoff spec folder, as (seconds, bench, corner, start)."""
     runs = []
     # A deck run starts when its run.sp is written, a command run when its command line is.
     starts = [(deck, "run.log") for deck in spec.glob("*/*/run.sp")]
@@ -31,6 +31,23 @@ def main():
     if not runs:
         print(f"no bench runs under {spec}", file=sys.stderr)
         sys.exit(1)
+    return runs
+
+
+def main():
+    # The sign-off runs, then the reruns of the planted faults and the matrix configuration
+    # that CI makes beside them. A folder named on the command line is read alone.
+    if len(sys.argv) > 1:
+        spec, others = Path(sys.argv[1]), []
+    else:
+        spec = Path("build/signoff/ovars/spec")
+        others = [(f"fault {folder.parent.parent.name}", folder)
+                  for folder in sorted(Path("build/signoff/ovars/faults").glob("*/run/spec"))]
+        if not others:
+            print("no fault runs under build/signoff/ovars/faults", file=sys.stderr)
+            sys.exit(1)
+        others.append(("ovars_matrix", Path("build/signoff/ovars_matrix/spec")))
+    runs = collect(spec)
 
     # PER BENCH
     # first: when the bench's first run started, in minutes after the earliest run
@@ -44,14 +61,23 @@ def main():
         if seconds >= entry["slowest"]:
             entry["slowest"], entry["corner"] = seconds, corner
     print("bench times (wall clock, minutes):")
-    print(f"  {'bench':20s} {'runs':>4s} {'sum':>7s} {'slowest':>8s} {'first':>6s}  slowest at")
+    print(f"  {'bench':26s} {'runs':>4s} {'sum':>7s} {'slowest':>8s} {'first':>6s}  slowest at")
     for bench, entry in sorted(benches.items(), key=lambda item: -item[1]["sum"]):
         first = (entry["first"] - earliest) / 60
-        print(f"  {bench:20s} {entry['count']:4d} {entry['sum'] / 60:7.1f} {entry['slowest'] / 60:8.1f} {first:6.1f}  "
+        print(f"  {bench:26s} {entry['count']:4d} {entry['sum'] / 60:7.1f} {entry['slowest'] / 60:8.1f} {first:6.1f}  "
               f"{entry['corner']}")
-
     total = sum(seconds for seconds, _, _, _ in runs)
-    print(f"  all {len(runs)} runs together: {total / 60:.1f} min")
+    count = len(runs)
+    print(f"  sign-off runs together: {count} runs, {total / 60:.1f} min")
+
+    # FAULTS AND MATRIX
+    for name, folder in others:
+        extra = collect(folder)
+        seconds = sum(run[0] for run in extra)
+        print(f"  {name:26s} {len(extra):4d} {seconds / 60:7.1f}")
+        total += seconds
+        count += len(extra)
+    print(f"  all {count} runs together: {total / 60:.1f} min")
 
 
 if __name__ == "__main__":

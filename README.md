@@ -22,34 +22,34 @@ The divider has 16 coarse rppd shunts in series and, across each shunt, a string
 
 ## Results
 
-The figures below come from one run of `.ci/run` in a clean clone with an empty HOME on 2026-12-24, at commit b8911c3, which took 38 min 5 s on 8 cores. Its `signoff run signoff/ovars.toml` ended with SIGNOFF OPEN: 60 of its 62 spec items passed, the two that failed are project rows listed in signoff/pending, and all four planted faults were caught. `signoff run signoff/ovars_matrix.toml` ended with SIGNOFF PASS. The DAC benches simulate the extracted netlist of the drawn matrix with every other block from its schematic; signoff labels them "schematic" because the other blocks have no layout, so the source column gives the real source. doc/datasheet.md gives every row of the same run with its minimum, typical and maximum.
+The figures below come from one run of `.ci/run` in a clean clone with an empty HOME on 2026-12-25, at commit 6430ad0, which took 15 min 59 s on 8 cores. Its `signoff run signoff/ovars.toml` ended with SIGNOFF OPEN: 68 of its 70 spec items passed, the two that failed are project rows listed in signoff/pending, and all four planted faults were caught. `signoff run signoff/ovars_matrix.toml` ended with SIGNOFF PASS. The DAC benches simulate the extracted netlist of the drawn matrix with every other block from its schematic. signoff labels them "schematic" because the other blocks have no layout, so the source column gives the real source. doc/datasheet.md gives every row of the same run with its minimum, typical and maximum.
 
 | Row | Limit | Worst | Corner of the worst | Typical | Source |
 |---|---|---|---|---|---|
-| function_typical, endpoint-fit error of the 22-code walk | at most 1 LSB | 0.0626 LSB | typical | 0.0626 LSB | schematic with extracted matrix |
-| function, the same at every corner | at most 1 LSB | 0.0676 LSB | fast_hot | 0.0626 LSB | schematic with extracted matrix |
+| function_typical, endpoint-fit error of the 22-code walk | at most 1 LSB | 0.0512 LSB | typical | 0.0512 LSB | schematic with extracted matrix |
+| function, the same at every corner | at most 1 LSB | 0.0559 LSB | fast_hot | 0.0512 LSB | schematic with extracted matrix |
 | settle_rise, 0 to 255 within 1.95 mV | at most 80 ns (50 ns stretch) | 49.5 ns | slow_cold | 38.5 ns | schematic with extracted matrix |
 | settle_fall, 255 to 0 within 1.95 mV | at most 80 ns (50 ns stretch) | 47.3 ns | slow_cold | 36.9 ns | schematic with extracted matrix |
 | phase_margin, 2 pF, output 0.3, 0.8 and 1.3 V | at least 55 deg | 65.2 deg | fast_hot | 70.1 deg | schematic |
-| bias_startup, error 2 us after a 1 us ramp of vdda and the references | at most 10 % | 0.13 % | slow_cold | 0.057 % | schematic |
+| bias_startup, error 2 us after a 1 us ramp of vdda and the references | at most 10 % | 0.20 % | typical | 0.20 % | schematic |
 | midcode_error, 3 sigma of 20 samples | within 4 LSB (2.5 stretch) | -1.20 LSB | fast_hot | -1.08 to +0.71 LSB | schematic with extracted matrix |
 | noise at code 128, 1 Hz to 1 MHz | at most 100 uV | 29.0 uV | fast_hot | 26.2 uV | schematic with extracted matrix, .noise |
 | power at 10 MS/s, both supplies and Vref+ | at most 2.4 mW | 1.76 mW | typical | 1.76 mW | schematic with extracted matrix |
 | dnl, peak of 10 mismatch samples | at most 0.5 LSB | 0.030 LSB | typical | 0.022 to 0.030 LSB | model |
 | inl, endpoint fit, peak of 10 samples | at most 1 LSB | 0.158 LSB | typical | 0.082 to 0.158 LSB | model |
-| model_agreement, full-scale settling | at most 10 % | 5.72 % | typical only | 5.72 % | model against schematic with extracted matrix |
+| model_agreement, full-scale settling | at most 10 % | 5.73 % | typical only | 5.73 % | model against schematic with extracted matrix |
 | logic_bench, failures of the reset test and 256 codes, RTL and gates | 0 | 0 | no corner | 0 | Icarus |
 | logic_setup, logic_hold, worst of slow and fast with 5 % derate | at least 0 ns | 0.403 ns, 0.125 ns | slow, fast | | OpenROAD flow |
 | logic_route, violations | 0 | 0 | | | OpenROAD flow |
 
-The 256-code transistor ramp (`make ramp`) was last run before the core rail, and its record is in doc/verification.md. The walk's endpoint-fit error grew from 0.016 LSB to 0.063 LSB at typical with the rail, and was not looked into further.
+The 256-code transistor ramp (`make ramp`) was last run before the core rail, and its record is in doc/verification.md.
 
 ## Running it
 
 | Command | What it prints | Time on 8 cores |
 |---|---|---|
-| `make step` | builds the generated netlists, the logic and the matrix GDS, then runs the full-scale step at typical and prints its settling times (settle_rise_ns, settle_fall_ns), the output-stage current and the droop of vcore, with signoff's verdict on each row | about 10 min (signoff sim; the step took 9.8 min at typical inside the CI run above) |
-| `make test` | the test command that CI runs: the measurement and rule tests (pytest), the own rule script on the matrix, `signoff run` of both configurations side by side, the bench times and the pending list. It prints each configuration's verdict, then the bench times and the pending list | 38 min in the CI run above, whose wall time is over the 30-minute aim (see Open items) |
+| `make step` | builds the generated netlists, the logic and the matrix GDS, then runs the full-scale step at typical and prints its settling times (settle_rise_ns, settle_fall_ns), the output-stage current and the droop of vcore, with signoff's verdict on each row. It exits non-zero (make reports "Error 1") while the step bench's project row rail_recovery is missed, after printing every figure | about 4 min (the step took 3.0 min at typical inside the CI run above) |
+| `make test` | the test command that CI runs: the measurement and rule tests (pytest), the own rule script on the matrix, `signoff run` of both configurations side by side, the bench times and the pending list. It prints each configuration's verdict, then the bench times and the pending list | 16 min in the CI run above |
 
 Both need the tools listed under Sign-off. Other targets run outside CI:
 
@@ -57,34 +57,50 @@ Both need the tools listed under Sign-off. Other targets run outside CI:
 |---|---|
 | `make rules` | LU.b and wide-metal spacing on the drawn matrix (scripts/check_rules.py) |
 | `make least` | the loop and step benches at the least-current case, a corner of signoff/crossings.toml |
-| `make crossings` | the tgate, level_shifter, loop, startup and regulator benches at every crossing case, and the device-voltage bench at ss, -20 C, vdda 3.6 V; it exits non-zero while the enable row is missed |
+| `make crossings` | the tgate, level_shifter, loop, startup and the three regulator benches at every crossing case, and the device-voltage bench at ss, -20 C, vdda 3.6 V. It exits non-zero while the enable row is missed |
 | `make refs-first` | the references applied before vdda, outside the operating conditions |
-| `make ramp` | the full 256-code transistor ramp at typical (about 3 h 15 min) |
+| `make ramp` | the full 256-code transistor ramp at typical (about 3 h 15 min before the core rail) |
 | `make mid200` | 200 mismatch samples of the code-128 error at typical |
 | `make datasheet RUN="..."` | writes doc/datasheet.md and its plots from the last signoff run of both configurations |
 
-`make all` rebuilds the generated files: the matrix and switch arrays (circuits/gen_matrix.py, circuits/gen_select.py), the matrix GDS in build/gds (never committed) and the logic netlist (Yosys maps rtl/ovars_logic.sv onto sg13g2_stdcell, and scripts/logic_to_spice.py writes circuits/ovars_logic.spice from it). CI checks that they equal the committed files. The records of single runs (crossings, bench times, the transistor ramp) are in doc/verification.md.
+`make all` rebuilds the generated files: the matrix and switch arrays (circuits/gen_matrix.py, circuits/gen_select.py), the matrix GDS in build/gds (never committed) and the logic netlist (Yosys maps rtl/ovars_logic.sv onto sg13g2_stdcell, and scripts/logic_to_spice.py writes circuits/ovars_logic.spice from it). CI checks that they equal the committed files. The records of single runs (crossings, bench times, the transistor ramp, the decoupling study) are in doc/verification.md.
+
+In the CI run above the 136 sign-off runs added up to 81.5 min, and with the four fault reruns and the matrix configuration all 206 runs added up to 88.3 min (scripts/bench_times.py). The slowest single run was the walk at fast_hot, 5.9 min.
 
 ## Core rail
 
-ovars_regulator (circuits/ovars_regulator.spice) is an hv PMOS pass device (120u/0.5u) from vdda, driven through a source follower by a symmetrical OTA with a PMOS input pair, which compares vcore through an rppd divider (16/7) with vrefp. A lag network at the amplifier output keeps 50 dB of DC gain while the pass device's gm moves 20 times from no load to full load. The block has its own resistor-defined bias with a start-up, a slew boost that acts only while vcore is far below its target, an NMOS sink that takes any excess above about 3.03 V, about 60 pF of thick-oxide MOS decoupling, and two floors: about 0.6 V while vrefp is low, and one VGS above a level that tracks vrefp while the loop is still coming up. At vdda of 3.0 V it runs in dropout.
+ovars_regulator (circuits/ovars_regulator.spice) is an hv PMOS pass device (120u/0.5u) from vdda, driven through a source follower by a symmetrical OTA with a PMOS input pair, which compares vcore through an rppd divider (16/7) with vrefp. A lag network at the amplifier output keeps 50 dB of DC gain while the pass device's gm moves 20 times from no load to full load. The block has its own resistor-defined bias with a start-up, about 60 pF of thick-oxide MOS decoupling, and two floors: about 0.6 V while vrefp is low, and one VGS above a level that tracks vrefp while the loop is still coming up. At vdda of 3.0 V it runs in dropout.
+
+Three parts hold the rail through load steps:
+- A slew boost pulls the lag node down with about 15 uA once vcore is about 60 mV low, and it is off in regulation.
+- The input wake (high while the core is powered) turns its rising edge into a pull of about 8 uA on the lag node for about 1 us, with no standing current. The power-down circuit must start the core current 0.3 us after that edge. Until power-down is built, ovars_core ties wake to vcore, so no edge ever occurs in the DAC.
+- An NMOS sink takes any excess above about 3.02 V, 50 mV above the main loop's target, which is about four sigma of the two amplifiers' random offsets. Its loop is compensated through a cascode, with 0.49 pF from vcore into the cascode source, so the sink gate follows its amplifier within tens of nanoseconds.
 
 | Project row | Bound | Worst | Where |
 |---|---|---|---|
 | vcore for vdda 3.1 to 3.6 V and loads 0 to 0.66 mA | 2.9 to 3.05 V | 2.964 to 2.970 V | slow_cold, fast_hot |
-| dropout at vdda 3.0 V and 0.6 mA | at most 60 mV | 47.7 mV | slow_cold |
-| the regulator's own current | at most 20 uA | 19.3 uA | fast_hot |
-| loop phase margin, no load to full load | at least 45 deg | 52.7 deg | slow_cold |
-| error-amplifier DC gain | at least 30 dB | 49.3 dB | fast_hot |
-| worst device voltage with vrefp at 0 V (floor 0.58 to 0.70 V) | at most 3.3 V | 3.25 V | slow_cold |
-| worst regulator device voltage in the DAC with vdda up and the references at 0 V | at most 3.3 V | 3.09 V | fast_hot |
-| droop of vcore at a full-scale code change | at most 100 mV | 81.5 mV | fast_hot |
-| droop left 50 ns after the code edge | at most 10 mV | 25.4 mV | typical, missed (5.4 mV at slow_cold, 23.5 mV at fast_hot) |
-| peak of vcore through a 1 us ramp of vdda and the references | | 2.96 V | typical |
+| dropout at vdda 3.0 V and 0.6 mA | at most 60 mV | 47.5 mV | slow_cold |
+| the regulator's own current | at most 20 uA | 19.6 uA | fast_hot |
+| loop phase margin, vdda 3.1, 3.3 and 3.6 V, loads 0 to 0.66 mA | at least 45 deg | 50.9 deg | fast_hot, vdda 3.6 V, 0.66 mA |
+| error-amplifier DC gain | at least 30 dB | 49.1 dB | fast_hot |
+| vcore through power-down exit (10 uA to 0.55 mA in 0.5 us), vdda 3.3 and 3.6 V | at least 2.9 V | 2.958 V | slow_cold |
+| the same at vdda 3.0 V | at least 2.84 V | 2.893 V | slow_cold |
+| vcore through power-down entry (0.55 mA to 10 uA over 2 us) | at most 3.05 V | 3.026 V | typical |
+| vcore after a wake edge with no load following | at most 3.05 V | 3.032 V | fast_hot |
+| vcore with 0.5 mA pushed in within 1 us | at most 3.05 V | 3.040 V | fast_hot |
+| sink loop phase margin, 0.1 and 0.5 mA pushed in, pass device off and on | at least 45 deg | 82.1 deg | fast_hot |
+| vcore with 0.5 mA pushed in at DC | at most 3.05 V | 3.022 V | slow_cold |
+| worst device voltage with vrefp at 0 V (floor 0.51 to 0.66 V) | at most 3.3 V | 3.25 V | slow_cold |
+| worst regulator device voltage while vdda comes up before the references | at most 3.3 V | 3.15 V | fast_hot |
+| worst regulator device voltage in the DAC with vdda up and the references at 0 V | at most 3.3 V | 3.08 V | fast_hot |
+| droop of vcore at a full-scale code change | at most 100 mV | 80.7 mV | fast_hot |
+| droop left 50 ns after the code edge | at most 10 mV | 25.5 mV | typical, missed (5.3 mV at slow_cold, 24.5 mV at fast_hot) |
 
-In the same run the switch on-resistance, judged with the enable 100 mV below vcore, reached 2.86 kOhm at ss, 85 C, vdda 3.0 V (row switch_ron, at most 3 kOhm), and the buffer's least saturation margin was 177 mV at slow_cold, where the rail is in dropout, and 124 mV at fast_hot (row buffer_headroom, at least 50 mV). The recovery row is missed because the error amplifier runs on about 1 uA inside the regulator's 20 uA budget. The loop's crossover at full load is about 3 MHz (regulator bench), below the 8 MHz of the plan, and three attempts to speed it up are recorded in doc/failures.md. In supply_order the references go down for 0.8 us with vdda up, and vcore is then still on its way down (1.2 to 2.1 V at the end of that hold), so the floor itself is judged by the regulator bench.
+The regulator bench (benches/regulator.sp) sweeps vdda and the load itself at every corner and takes the loop at each supply and load. The regulator_steps bench runs the regulator alone with the core as a bench current load through power-down exit and entry at vdda 3.0, 3.3 and 3.6 V, pushes 0.5 mA into vcore, and takes the sink loop. The regulator_vdda_first bench ramps vdda in 1 us with the references at 0 V, holds 5 us, then ramps the references in 1 us, and judges every regulator device over the whole run from its expanded netlist. There vcore peaked at 3.02 V after the references rose at every corner of the CI run. The step bench prints the droop of vcore at the code edges, and supply_order judges every regulator device with vdda up and the references down inside the DAC.
 
-The regulator bench (benches/regulator.sp) sweeps vdda and the load itself at every corner. The step bench prints the droop of vcore at the code edges, and the supply_order bench holds vdda up with the references at 0 V and judges every regulator device there. The planted fault regulator_divider draws the top divider segment three times as long, so vcore regulates near 3.34 V. In the CI run above the fault lifted vcore to 3.34 V at every corner, and the row regulator_vcore_high caught it.
+The sink loop crosses over near 1.9 MHz and rings less than 0.02 mV peak to peak 5 us after the push. The main loop's crossover at full load and vdda 3.3 V is 2.2 MHz at typical, below the 8 MHz of the plan, and the recovery row is missed because the error amplifier runs on about 1 uA inside the regulator's 20 uA budget (doc/failures.md). In supply_order the references go down for 0.8 us with vdda up, and vcore is then still on its way down, so the floor itself is judged by the regulator bench. The planted fault regulator_divider draws the top divider segment three times as long, so vcore regulates near 3.34 V. In the CI run above the fault lifted vcore to 3.34 V at every corner, and the row regulator_vcore_high caught it.
+
+The regulator's device area, printed from its netlist by ovarsmeas.area in the regulator_vdda_first bench, is 22,364 um2: 720 um2 of MOS gates, 20,456 um2 of capacitors (xdecap 13,200 um2, xlag_c 4,000 um2, xpass_c 2,601 um2) and 1,188 um2 of rppd. This is about 2.8 times the drawn matrix. A step-bench study with a smaller xdecap (doc/verification.md) put the droop at 91 mV at fast_hot with 880u/10u (8,800 um2, about 41 pF) and at the 100 mV bound near 670u/10u. No row gates area, and the capacitor will be sized before the regulator is drawn.
 
 ## Device ratings
 
@@ -92,15 +108,15 @@ The kit's process specification rates |VGS| at 3.3 V for HV-NMOS with L of at le
 
 | Project row | Bound | Worst | Device or line |
 |---|---|---|---|
-| worst \|VGS\| of the 1,083 hv devices of ovars_dac | at most 3.3 V | 3.115 V | level shifter keeper of row 0 (xlsr0.xkeep), 0.3 ns after the falling code edge |
-| worst \|VGD\| | at most 3.3 V | 3.121 V | level shifter pull-up of column 0 (xlsc0.xpu_b) |
-| worst \|VDS\| | at most 3.3 V | 3.115 V | level shifter pull-down of row 0 (xlsr0.xpd_b) |
+| worst \|VGS\| of the hv devices of ovars_dac | at most 3.3 V | 3.114 V | level shifter keeper of row 0 (xlsr0.xkeep), 0.3 ns after the falling code edge |
+| worst \|VGD\| | at most 3.3 V | 3.120 V | level shifter pull-up of column 0 (xlsc0.xpu_b) |
+| worst \|VDS\| | at most 3.3 V | 3.114 V | level shifter pull-down of row 0 (xlsr0.xpd_b) |
 | worst switch \|VGS\| or \|VGD\| | at most 3.3 V | 2.83 V | row 0, column 8 |
 | enable rise above vcore | at most 0 mV | 16.4 mV | missed, listed as pending |
-| level shifter \|VGS\|, \|VGD\|, \|VDS\| (level_shifter bench, vdda 3.0 to 3.6 V) | at most 3.3 V | 3.05 V | slow_cold |
+| level shifter \|VGS\|, \|VGD\|, \|VDS\| (level_shifter bench, vdda 3.0 to 3.6 V) | at most 3.3 V | 3.12 V | slow_cold, vdda 3.6 V |
 | level shifter nodes below vss and above vcore | at most 200 mV | 89 mV, 130 mV | slow_cold, fast_hot |
 
-All figures are from the CI run above at fast_hot unless named. At the crossing ss, -20 C, vdda 3.6 V (`make crossings`, doc/verification.md) the worst device voltage was 3.105 V, the regulator's start-up pull-up. The enable row asks for 0 mV above the rail. The buses and vtap charge through the closed switches, and their gate-channel capacitance lifts the enable against a pull-up of finite resistance, so no driver holds it at 0 mV. With the rail the enable stays about 0.6 V below vdda, and the device rows show every switch within its rating.
+All figures are from the CI run above. At the crossing ss, -20 C, vdda 3.6 V (`make crossings`, doc/verification.md) the worst device voltage was 3.105 V, the regulator's start-up pull-up, and the enable rose 18.6 mV above vcore. The enable row asks for 0 mV above the rail. The buses and vtap charge through the closed switches, and their gate-channel capacitance lifts the enable against a pull-up of finite resistance, so no driver holds it at 0 mV. With the rail the enable stays about 0.6 V below vdda, and the device rows show every switch within its rating.
 
 ## Drawn matrix
 
@@ -158,13 +174,12 @@ signoff/pending lists what is still unmet or unbuilt, each with its measured fig
 
 | Item | Figure |
 |---|---|
-| rail_recovery | 25.4 mV at typical against 10 mV |
+| rail_recovery | 25.5 mV at typical against 10 mV |
 | enable_above_vdda | 16.4 mV above vcore at fast_hot against 0 mV, out of reach for any driver |
-| walk_runtime | 14.6 min at fast_hot in the CI run above, against 10 min |
 | second_channel | not built |
 | own_rule_rows | tool: the own rule script cannot be a signoff row, so `make rules` stands in |
 
-The CI run above took 38 min 5 s, over the 30-minute aim, with 221 CPU-minutes over 130 bench runs (scripts/bench_times.py). The switches bench with its 10 ps windows took 13.7 min and started late in the run, and the walk took 14.6 min. A large load step on vcore (0.5 to 0.1 mA in 1 ns) lifts the rail to 3.49 V for a few hundred ns, so a power-down mode must ramp the core current (doc/failures.md).
+The power-down mode is not built yet, so the regulator's wake input is tied off and the power-down states are judged on the regulator alone with the core as a bench current load.
 
 ## Notes
 

@@ -45,15 +45,21 @@ Each note gives what failed, why, and what changed. Figures are from scratch run
 
 - **Rail up 2 us late.** The first regulator compensated its loop with a lag network at the amplifier output (75 kOhm and a 19 pF MOS capacitor), which holds the DC gain while the pass device's gm moves 20 times from no load to full load. The amplifier slewed that capacitor with about 1 uA, so with vdda and vrefp ramped together in 1 us vcore was only 1.05 V at 3 us and the bias start-up row could not be measured at typical (startup bench). A slew boost now pulls the lag node down with tens of uA while the feedback tap sits 75 mV or more below vrefp, and it is off in regulation. vcore enters its range 0.6 to 1 us after the ramp, with a peak of 2.97 V.
 - **Ladder bridged during the ramp.** With the boost in place, vcore still sat on its 0.6 V floor until vdda was nearly up, while vrefp was already at 1.2 V. The switch PMOS gates and wells were then below the taps, and Vref+ gave 183 uA at typical (supply_order bench, limit 100 uA). A follower from vdda now holds vcore one VGS above a level that tracks vrefp, and it is off in regulation. The peak is 74 uA at fast_hot.
-- **Droop at a code change.** A full-scale code change draws about 3 pC from the rail in a few ns. With 20 pF of decoupling the rail dipped 133 mV at typical (step bench, limit 100 mV). The MOS decoupling is now about 60 pF (thick oxide, about 6,600 um2), and a 4 pF capacitor from vcore to the pass gate turns the pass device on within nanoseconds of a dip. The droop is 79 mV at typical and 82 mV at fast_hot.
-- **Recovery after a code change.** 50 ns after the edge the rail is still 25.4 mV off at typical and 23.6 mV at fast_hot against 10 mV (5.35 mV at slow_cold). The core draws about 22 uA less at code 255 than at code 0, and about 50 uA more for 50 ns after a falling step, while the error amplifier runs on about 1 uA inside the regulator's 20 uA budget. Three attempts are recorded (step bench at typical): the first regulator (51.3 mV), the boost with 60 pF, the pass-gate capacitor and the lag resistor tripled (25.4 mV, kept), and the same with a stronger amplifier and a lighter gate follower (14.6 mV, but vcore rang with a 200 ns period, and its own current would pass 20 uA at fast_hot). The row stays unmet.
+- **Droop at a code change.** A full-scale code change draws about 3 pC from the rail in a few ns. With 20 pF of decoupling the rail dipped 133 mV at typical (step bench, limit 100 mV). The MOS decoupling is now about 60 pF (thick oxide, 13,200 um2), and a 4 pF capacitor from vcore to the pass gate turns the pass device on within nanoseconds of a dip. The droop is 79 mV at typical and 82 mV at fast_hot.
+- **Recovery after a code change.** 50 ns after the edge the rail is still 25.4 mV off at typical and 23.6 mV at fast_hot against 10 mV (5.35 mV at slow_cold). The core draws about 22 uA less at code 255 than at code 0, and about 50 uA more for 50 ns after a falling step, while the error amplifier runs on about 1 uA inside the regulator's 20 uA budget. Three attempts are recorded (step bench at typical): the first regulator (51.3 mV), the boost with 60 pF, the pass-gate capacitor and the lag resistor tripled (25.4 mV, kept), and the same with a stronger amplifier and a lighter gate follower (14.6 mV, but vcore rang with a 200 ns period, and its own current would pass 20 uA at fast_hot). The wake input, the faster boost and the new sink left the recovery at 25.5 mV at typical (step bench, signoff sim on 2026-12-25), because none of them acts on a 20 to 50 uA change of load. The row stays unmet.
 - **Large load steps.** A bench load stepping from 0.5 to 0.1 mA in 1 ns lifts vcore to 3.49 V at typical with vdda 3.6 V, above the 3.3 V rating, because the sink and the amplifier react in hundreds of ns. The DAC never steps its core current like this in operation. A power-down mode must ramp the core current, as the plan says.
+- **Rail lost at power-down exit.** With the core current ramped from 10 uA to 0.55 mA in 0.5 us, vcore fell to 2.64 V at typical (regulator alone, core as a bench current load). For the first 100 to 150 ns only the decoupling holds the rail, and at 10 uA the loop crosses over near 0.8 MHz. Seven changes inside the loop reached 2.73 to 2.86 V at best: a boost that acts on 60 mV of droop (kept), a proportional pull on the amplifier output (overshoot to 3.2 V when it let go), larger boosts, 0 to 12 pF on the pass gate, half the lag capacitor, two and three times the lag resistor, and a ramp slowed to 2 us. Pulling the pass gate directly gave 2.65 to 2.71 V, because the follower releases it at the end of the pulse. The fix is a wake input whose rising edge pulls about 8 uA from the lag node for about 1 us, 0.3 us ahead of the core current. With no lead the exit reached 2.853 V at ss, 85 C with low supplies, and with 0.1 us 2.908 V. With the first sink a larger pull lifted vcore above 3.05 V when no current followed, so the wake input needed the faster sink below. The exit is now 2.95 V or higher at every corner (regulator_steps bench).
+- **Sink too slow for a push into vcore.** A Miller capacitor on the sink gate gave 30 to 61 deg and let vcore reach 3.11 to 3.5 V with 0.5 mA pushed in within 1 us. A replica hold of the sink gate with a larger tail and a nulling resistor gave 3.09 to 3.13 V at 45 deg or more. A capacitor into the sink tail, a separate level detector, more decoupling (3.10 V with twice the capacitor) and a direct capacitor on the sink gate did not reach 3.05 V, because the peak is set by the amplifier's output current near the threshold. The fix is compensation through a cascode, with 0.49 pF from vcore into the cascode source, so the sink gate carries only its own capacitance. The push now peaks at 3.040 V and the margin is 82 deg or more.
+- **Sink tail far below vss.** A wider sink tail, fed from vcore, barely conducts while vcore sits on its floor, and its drain leakage pulled the tail node to -3.7 to -4.6 V as vrefp rose after vdda, putting up to 6.1 V across the tail device (vdda-first bench). An NMOS from the tail node to vss now holds it within a VGS of vss.
+- **Overshoot when the references follow vdda.** Without the old gate capacitor, the sink no longer caught the main loop's start-up overshoot, and vcore reached 3.13 V at ss, -20 C with vdda 3.6 V. A 15 fF capacitor from vcore to the sink gate lifts it while vcore rises at several V/us, and the peak is 3.02 V. A larger capacitor (54 fF) raised the push peak to 3.047 V.
+- **Loop margin at 3.6 V.** The regulator bench took the loop at vdda 3.3 V only. At 3.6 V and 0.66 mA the margin was 42.2 to 45.1 deg. The gate driver's source current was cut from 12 to 7 units, which also paid for the sink's tail. The worst margin over vdda 3.1, 3.3 and 3.6 V and loads from 0 to 0.66 mA is now 50.9 deg (fast_hot), and the full-load crossover at 3.3 V fell from 2.97 to 2.24 MHz at typical.
 
 ## Benches
 
 - **Noise analysis aborted with a convergence error.** The noise bench's input source had no AC value, and ngspice reports that as "Too many iterations without convergence" on this circuit. Vrefp now carries ac 1, which leaves the output noise unchanged.
 - **Every enable counted as closed in supply_order.** A `>` inside a `let` line of the control section is taken as output redirection, so the comparison was never made. The bench uses `gt`, `lt` and `and`.
 - **Walk over its 10-minute budget.** With every block in transistors the 22-code walk took 17 min 9 s at typical, 19 min 51 s at fast_hot and 26 min 27 s at slow_cold (signoff sim, one corner each, with other runs sharing the machine). Three attempts are recorded above: the default reltol (4.6 times faster than 1e-4), KLU (slower) and a 1 ns print step, which did not help. The fourth attempt found the cause. ngspice caps its time step at the print step when the tran line gives no largest step, so the walk ran at 0.1 ns steps throughout (23,790 time points at typical, 1091 s, most of it in device evaluation). With a largest step of 2 ns the walk took 325 s at slow_cold (3,311 points) and gave 0.0222 LSB there. At typical a 5 ns largest step gave the same power as the 0.1 ns run (1.709 mW against 1.710 mW), but fewer than two points in the 5 ns window that each code is judged on, so 2 ns was taken. The step now allows 0.2 ns, which gave settling times within 0.02 ns of the 0.1 ns run at typical in two thirds of the time; 0.5 ns and 1 ns moved the rise by 0.19 ns and 1.0 ns. With the extracted matrix and the resized level shifter the walk then took 12.4 min at fast_hot (signoff sim, three other runs on the machine). A fifth attempt split its codes over two benches that run side by side, each with its own endpoints: the 16 codes over every row and column line took 9.8 min at fast_hot, and the other six with 0 and 255 gave code 191 21.5 LSB low. The row-8 flip-flop of the transistor logic kept its 1 at the 191 edge, so rows 8 and 11 were both closed. The same deck with a 0.2 ns largest step cleared row 8 correctly, so the fault is the solver's 2 ns step at fast_hot, not the circuit. The split was dropped. The 22-code walk at 2 ns gave every code within 0.03 LSB at all three corners, and a flip-flop that the solver mishandles shows up as a code tens of LSB away, which fails the function rows rather than passing them. The walk stays over its budget at fast_hot and is listed as pending.
+- **CI over its time.** The clean-clone run at 67ddf81 took 37 min 1 s with 206 minutes of deck runs. The 60 operating points of the mid bench needed gmin stepping each (about 1,035 iterations). Node sets on the latches, the rail and the bias did not avoid it, node sets on every node converged in 15 iterations but took 20 s to load, and itl1, noopiter and gminfactor did not help. KLU, which was slower on the walk before the matrix was extracted, now takes the same iterations in less than half the time and gives the same figures to 1e-6 LSB, so mid, walk, step, switches and supply_order use it. The step's code edges moved from 250 and 450 ns to 50 and 250 ns behind the same start-up edges as the walk. Breakpoints every 15 ps in the switches windows and a 10 ns largest step in supply_order were dropped, because they moved the device voltages by up to 2 mV and the Vref+ peak by 0.86 uA. The noise bench reads the output from the operating point of .noise instead of a separate one.
 
 ## Logic
 

@@ -2,43 +2,65 @@
 
 These are the records of single runs behind the README's figures. Each names its commit, its command and what it ran. The front page quotes only the clean-clone CI run.
 
-## Clean-clone CI run at b8911c3
+## Clean-clone CI run at 6430ad0
 
-`.ci/run` ran in a fresh clone of commit b8911c3 in a new folder with an empty HOME on 2026-12-24, and exited 0 after 38 min 5 s. scripts/bench_times.py printed the wall-clock time of the slowest run of each bench, with up to 12 runs sharing the 8 cores:
+`.ci/run` ran in a fresh clone of commit 6430ad0 in a new folder with an empty HOME on 2026-12-25, and exited 0 after 15 min 59 s on 8 cores. scripts/bench_times.py printed, for each bench, the number of runs, the sum of their wall-clock times, the slowest run and when the bench's first run started:
 
-| Bench | Time | Corner |
-|---|---|---|
-| walk | 14.6 min | fast_hot |
-| switches | 13.7 min | fast_hot |
-| step | 9.8 min | typical |
-| agreement | 8.8 min | typical |
-| supply_order | 7.6 min | slow_cold |
-| noise | 3.1 min | slow_cold |
-| mid | 2.1 min | slow_cold, one sample |
-| flow | 0.9 min | no corner |
-| level_shifter | 0.5 min | fast_hot, vdda 3.0 V |
-| model | 0.3 min | typical, one sample |
-| startup, regulator, loop, logic, tgate | 0.1 min or less | |
+| Bench | Runs | Sum | Slowest | Corner of the slowest |
+|---|---|---|---|---|
+| mid | 60 | 20.1 min | 0.4 min | fast_hot, one sample |
+| walk | 3 | 17.0 min | 5.9 min | fast_hot |
+| step | 3 | 8.7 min | 3.0 min | typical |
+| supply_order | 3 | 8.3 min | 3.0 min | slow_cold |
+| level_shifter | 9 | 6.5 min | 0.8 min | typical, vdda 3.3 V |
+| switches | 1 | 5.5 min | 5.5 min | fast_hot |
+| model | 30 | 4.9 min | 0.2 min | typical, one sample |
+| noise | 3 | 4.0 min | 1.6 min | typical |
+| agreement | 1 | 2.8 min | 2.8 min | typical |
+| regulator_steps | 3 | 1.1 min | 0.4 min | typical |
+| flow | 1 | 1.0 min | 1.0 min | no corner |
+| regulator, regulator_vdda_first, startup, tgate, loop, logic | 19 | 1.5 min | 0.2 min | |
 
-All 130 runs together took 221 CPU-minutes, against 144 at b56a554 before the core rail. The step now holds each code 200 ns instead of 300 ns. The switches bench holds its step to 10 ps for 6 ns after each code edge (about 2,640 steps in each window), and supply_order runs 6.6 us instead of 5 us and writes every hv device node. signoff started the switches bench about 22 min into the run, after the mismatch samples of mid and model, so it set the end of the run. The whole of CI stayed over its 30-minute aim, and this is listed under Open items in the README.
+The 136 sign-off runs took 81.5 min together. The fault reruns (double_shunt 3.8 min over 30 runs, regulator_divider 0.5 min, miller_cap_tenth 0.1 min, swap_row_outputs under 0.1 min) and the matrix configuration (2.3 min over 33 runs) bring all 206 runs to 88.3 min, against 206 min of deck runs at 67ddf81 and 221 min at b8911c3. Nothing was dropped. The saving comes from KLU in mid, walk, step, switches and supply_order, from the step's code edges at 50 and 250 ns behind the walk's start-up edges, and from a single operating point in the noise bench. Before each change went in, the old and new decks ran side by side in two copies of one tree with the same circuits (signoff sim, one corner each), and every figure agreed to its printed digits. For example, error_lsb of mid agreed to 1e-6 LSB on six samples, the step settled in 38.478 and 36.899 ns in both, and the walk's 22 codes agreed to 1 uV. A start now counts from the creation of a run's log, because signoff can write a deck before a core is free for it.
 
 ## Crossings on the core rail
 
-`make crossings` ran on the circuits and benches of b8911c3 on 2026-12-24 (signoff sim of signoff/crossings.toml). The tgate, level_shifter, loop, startup and regulator benches met every row at all eight crossing cases, with each block fed from the regulator. The closest margins were:
+`make crossings` ran on the circuits of 6430ad0 on 2026-12-25, with the regulator_vdda_first bench already on its 100 kOhm load (signoff sim of signoff/crossings.toml). The tgate, level_shifter, loop, startup, regulator, regulator_steps and regulator_vdda_first benches met every row at all eight crossing cases, with each block fed from the regulator. The closest margins were:
 
 | Row | Bound | Worst | Case |
 |---|---|---|---|
-| shifter_close | at most 3 ns | 2.886 ns | ss, 85 C, vdda 3.0 V, vddl 1.08 V |
-| break_before_make | at least 1 ns | 1.202 ns | ss, -20 C, vdda 3.3 V, vddl 1.08 V |
-| switch_ron | at most 3 kOhm | 2.859 kOhm | ss, 85 C, vdda 3.0 V |
-| regulator_dropout | at most 60 mV | 56.0 mV | ss, 85 C, vdda 3.0 V |
-| regulator_phase_margin | at least 45 deg | 49.7 deg | ss, -20 C, vdda 3.6 V |
-| regulator_current | at most 20 uA | 18.1 uA | ss, 27 C, bcs passives |
+| shifter_close | at most 3 ns | 2.876 ns | ss, 85 C, vdda 3.0 V, vddl 1.08 V |
+| break_before_make | at least 1 ns | 1.19 ns | ss, -20 C, vdda 3.3 V, vddl 1.08 V |
+| switch_ron | at most 3 kOhm | 2.855 kOhm | ss, 85 C, vdda 3.0 V |
 | phase_margin (buffer) | at least 55 deg | 66.3 deg | ss, 27 C, bcs passives |
-| bias_startup | at most 10 % | 0.27 % | ff, 85 C, vdda 3.0 V |
-| shifter device voltages | at most 3.3 V | 3.06 V | ss, 27 C, bcs passives |
+| bias_startup | at most 10 % | 0.24 % | ss, -20 C, vdda 3.6 V |
+| shifter device voltages | at most 3.3 V | 3.127 V | ss, -20 C, vdda 3.3 V, vddl 1.08 V |
+| regulator_dropout | at most 60 mV | 55.2 mV | ss, 85 C, vdda 3.0 V |
+| regulator_current | at most 20 uA | 18.3 uA | ss, 27 C, bcs passives |
+| regulator_phase_margin, vdda 3.1, 3.3 and 3.6 V | at least 45 deg | 50.0 deg | ss, 27 C, bcs passives |
+| regulator_exit | at least 2.9 V | 2.948 V | ff, 27 C, wcs passives |
+| regulator_exit_dropout | at least 2.84 V | 2.888 V | ss, 85 C, vdda 3.0 V |
+| sink_push | at most 3.05 V | 3.040 V | ss, 85 C, vdda 3.0 V |
+| regulator_wake_alone | at most 3.05 V | 3.035 V | ss, 85 C, vdda 3.0 V |
+| sink_phase_margin | at least 45 deg | 83.2 deg | ss, 27 C, bcs passives |
+| regulator_vdda_first | at most 3.3 V | 3.227 V | ss, -20 C, vdda 3.6 V (xout_n, with xclamp the same) |
 
-The same target then ran the switches bench at ss, -20 C, vdda 3.6 V, vddl 1.08 V. The worst hv device voltages were 3.086 V (|VGS|, the sel_b driver of row 15), 3.089 V (|VGD|, the pull-up of column 0's shifter) and 3.105 V (|VDS|, the regulator's start-up pull-up), all within 3.3 V, and the worst switch |VGS| was 2.79 V. The enable rose 18.7 mV above vcore there, so that last call of `make crossings` exits non-zero, as the row does at fast_hot.
+The regulator bench now takes the loop at vdda 3.1, 3.3 and 3.6 V. The record of b8911c3 gave 49.7 deg at ss, -20 C, vdda 3.6 V, but that bench had set vdda to 3.3 V itself, so the loop at 3.6 V was never taken there. In this run the case gave 51.1 deg at vdda 3.6 V and 0.3 mA, and 51.7 deg at 0.66 mA. In the vdda-first transient of that case vcore peaked at 3.021 V after the references rose, against 3.19 V before the sink change.
+
+The same target then ran the switches bench at ss, -20 C, vdda 3.6 V, vddl 1.08 V. The worst hv device voltages over 1,094 devices were 3.084 V (|VGS|, the sel_b driver of row 15), 3.088 V (|VGD|, the pull-up of column 0's shifter) and 3.105 V (|VDS|, the regulator's start-up pull-up), all within 3.3 V, and the worst switch |VGS| was 2.79 V. The enable rose 18.6 mV above vcore there, so that last call of `make crossings` exits non-zero, as the row does at fast_hot.
+
+## Smaller decoupling on vcore
+
+The regulator's decoupling (xdecap, 1320u/10u, 13,200 um2, about 62 pF) is most of its area. On 2026-12-25 the step bench ran in plain copies of the tree in which only xdecap was changed (signoff sim, one corner each, with the regulator's wake input in place but before the last change to the sink compensation, and the step deck of 6430ad0). Each cell gives the droop and what is left 50 ns after the edge:
+
+| xdecap | Area | About | fast_hot | typical | slow_cold |
+|---|---|---|---|---|---|
+| 1320u/10u | 13,200 um2 | 62 pF | 80.7 mV, 24.5 mV | 77.9 mV, 25.5 mV | 60.4 mV, 5.3 mV |
+| 880u/10u | 8,800 um2 | 41 pF | 91.1 mV, 21.2 mV | 87.7 mV, 23.2 mV | 66.2 mV, 5.1 mV |
+| 720u/10u | 7,200 um2 | 34 pF | 97.5 mV, 19.3 mV | 93.7 mV, 21.5 mV | not run |
+| 660u/10u | 6,600 um2 | 31 pF | 100.5 mV, 19.3 mV | 96.6 mV, 20.7 mV | not run |
+
+The droop grows slowly as the capacitor shrinks, because the pass device answers a dip through xpass_c within nanoseconds. The rail_droop row (at most 100 mV) is reached near 670u/10u at fast_hot, and 880u/10u keeps 8.9 mV of margin while saving 4,400 um2. Earlier runs of the same sizes on older versions of the regulator and of the step deck agreed within about 1 mV. The capacitor also sets the exit and push transients of the regulator_steps bench, which this study did not rerun, so the product keeps 1320u/10u until the regulator is drawn.
 
 ## References before vdda
 
