@@ -190,7 +190,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - R34
      - serious
      - At power-down exit the core current returns from 10 uA to 0.55 mA in 0.5 us, faster than the error amplifier moves the lag node, and vcore fell to 2.64 V at typical.
-     - A wake input (wake, high while the core is powered) whose rising edge pulls about 8 uA from the lag node for about 1 us, with no standing current. The slew boost acts on about 60 mV of droop instead of 170 mV. The power-down circuit must start the core current 0.3 us after the wake edge. wake is tied to vcore in ovars_core until power-down is built.
+     - A wake input (wake, high while the core is powered) whose rising edge pulls about 8 uA from the lag node for about 1 us, with no standing current. The slew boost acts on about 60 mV of droop instead of 170 mV. The power-down circuit must start the core current at least 0.3 us after the wake edge. wake is tied to vcore in ovars_core until power-down is built.
      - regulator_steps bench at every corner and at vdda 3.0, 3.3 and 3.6 V (rows regulator_exit, regulator_exit_dropout, regulator_entry, regulator_wake_alone).
    * - R35
      - serious

@@ -22,7 +22,7 @@ The divider has 16 coarse rppd shunts in series and, across each shunt, a string
 
 ## Results
 
-The figures below come from one run of `.ci/run` in a clean clone with an empty HOME on 2026-12-25, at commit 6430ad0, which took 15 min 59 s on 8 cores. Its `signoff run signoff/ovars.toml` ended with SIGNOFF OPEN: 68 of its 70 spec items passed, the two that failed are project rows listed in signoff/pending, and all four planted faults were caught. `signoff run signoff/ovars_matrix.toml` ended with SIGNOFF PASS. The DAC benches simulate the extracted netlist of the drawn matrix with every other block from its schematic. signoff labels them "schematic" because the other blocks have no layout, so the source column gives the real source. doc/datasheet.md gives every row of the same run with its minimum, typical and maximum.
+The figures below come from one run of `.ci/run` in a clean clone with an empty HOME on 2026-12-25, at commit 6810b7c, which took 15 min 15 s on 8 cores. Its `signoff run signoff/ovars.toml` ended with SIGNOFF OPEN: 68 of its 70 spec items passed, the two that failed are project rows listed in signoff/pending, and all four planted faults were caught. `signoff run signoff/ovars_matrix.toml` ended with SIGNOFF PASS. The DAC benches simulate the extracted netlist of the drawn matrix with every other block from its schematic. signoff labels them "schematic" because the other blocks have no layout, so the source column gives the real source. doc/datasheet.md gives every row of the same run with its minimum, typical and maximum.
 
 | Row | Limit | Worst | Corner of the worst | Typical | Source |
 |---|---|---|---|---|---|
@@ -48,8 +48,8 @@ The 256-code transistor ramp (`make ramp`) was last run before the core rail, an
 
 | Command | What it prints | Time on 8 cores |
 |---|---|---|
-| `make step` | builds the generated netlists, the logic and the matrix GDS, then runs the full-scale step at typical and prints its settling times (settle_rise_ns, settle_fall_ns), the output-stage current and the droop of vcore, with signoff's verdict on each row. It exits non-zero (make reports "Error 1") while the step bench's project row rail_recovery is missed, after printing every figure | about 4 min (the step took 3.0 min at typical inside the CI run above) |
-| `make test` | the test command that CI runs: the measurement and rule tests (pytest), the own rule script on the matrix, `signoff run` of both configurations side by side, the bench times and the pending list. It prints each configuration's verdict, then the bench times and the pending list | 16 min in the CI run above |
+| `make step` | builds the generated netlists, the logic and the matrix GDS, then runs the full-scale step at typical and prints its settling times (settle_rise_ns, settle_fall_ns), the output-stage current and the droop of vcore, with signoff's verdict on each row. It exits non-zero (make reports "Error 1") while the step bench's project row rail_recovery is missed, after printing every figure | about 4 min (the step took 2.7 min at typical inside the CI run above) |
+| `make test` | the test command that CI runs: the measurement and rule tests (pytest), the own rule script on the matrix, `signoff run` of both configurations side by side, the bench times and the pending list. It prints each configuration's verdict, then the bench times and the pending list | 15 min in the CI run above |
 
 Both need the tools listed under Sign-off. Other targets run outside CI:
 
@@ -65,7 +65,7 @@ Both need the tools listed under Sign-off. Other targets run outside CI:
 
 `make all` rebuilds the generated files: the matrix and switch arrays (circuits/gen_matrix.py, circuits/gen_select.py), the matrix GDS in build/gds (never committed) and the logic netlist (Yosys maps rtl/ovars_logic.sv onto sg13g2_stdcell, and scripts/logic_to_spice.py writes circuits/ovars_logic.spice from it). CI checks that they equal the committed files. The records of single runs (crossings, bench times, the transistor ramp, the decoupling study) are in doc/verification.md.
 
-In the CI run above the 136 sign-off runs added up to 81.5 min, and with the four fault reruns and the matrix configuration all 206 runs added up to 88.3 min (scripts/bench_times.py). The slowest single run was the walk at fast_hot, 5.9 min.
+In the CI run above the 136 sign-off runs added up to 77.0 min, and with the four fault reruns and the matrix configuration all 206 runs added up to 83.4 min (scripts/bench_times.py). The slowest single run was the walk at fast_hot, 5.3 min.
 
 ## Core rail
 
@@ -73,7 +73,7 @@ ovars_regulator (circuits/ovars_regulator.spice) is an hv PMOS pass device (120u
 
 Three parts hold the rail through load steps:
 - A slew boost pulls the lag node down with about 15 uA once vcore is about 60 mV low, and it is off in regulation.
-- The input wake (high while the core is powered) turns its rising edge into a pull of about 8 uA on the lag node for about 1 us, with no standing current. The power-down circuit must start the core current 0.3 us after that edge. Until power-down is built, ovars_core ties wake to vcore, so no edge ever occurs in the DAC.
+- The input wake (high while the core is powered) turns its rising edge into a pull of about 8 uA on the lag node for about 1 us, with no standing current. The power-down circuit must start the core current at least 0.3 us after that edge. Until power-down is built, ovars_core ties wake to vcore, so no edge ever occurs in the DAC.
 - An NMOS sink takes any excess above about 3.02 V, 50 mV above the main loop's target, which is about four sigma of the two amplifiers' random offsets. Its loop is compensated through a cascode, with 0.49 pF from vcore into the cascode source, so the sink gate follows its amplifier within tens of nanoseconds.
 
 | Project row | Bound | Worst | Where |
@@ -91,7 +91,7 @@ Three parts hold the rail through load steps:
 | sink loop phase margin, 0.1 and 0.5 mA pushed in, pass device off and on | at least 45 deg | 82.1 deg | fast_hot |
 | vcore with 0.5 mA pushed in at DC | at most 3.05 V | 3.022 V | slow_cold |
 | worst device voltage with vrefp at 0 V (floor 0.51 to 0.66 V) | at most 3.3 V | 3.25 V | slow_cold |
-| worst regulator device voltage while vdda comes up before the references | at most 3.3 V | 3.15 V | fast_hot |
+| worst regulator device voltage while vdda comes up before the references | at most 3.3 V | 3.22 V | fast_hot (xfloor) |
 | worst regulator device voltage in the DAC with vdda up and the references at 0 V | at most 3.3 V | 3.08 V | fast_hot |
 | droop of vcore at a full-scale code change | at most 100 mV | 80.7 mV | fast_hot |
 | droop left 50 ns after the code edge | at most 10 mV | 25.5 mV | typical, missed (5.3 mV at slow_cold, 24.5 mV at fast_hot) |

@@ -1,6 +1,6 @@
 # Ovars datasheet
 
-*Written by scripts/datasheet.py from the clean-clone CI run at 6430ad0 on 2026-12-25. Edit the script, not this file.*
+*Written by scripts/datasheet.py from the clean-clone CI run at 6810b7c on 2026-12-25. Edit the script, not this file.*
 
 Ovars is an 8-bit voltage DAC hard IP on IHP SG13G2. A code taken on the rising edge of clk selects one of 256 taps of an X-Y addressed Kelvin divider between Vref- and Vref+, and a two-stage Miller buffer drives the tap voltage into 2 pF. With the bench references of 0.3 V and 1.3 V the LSB is 3.90625 mV, and a full-scale step settles to half an LSB in less than 80 ns, so the DAC updates at 10 MS/s.
 
@@ -102,7 +102,7 @@ Min and max are taken over the typical, slow_cold (ss, 3.0 V, 1.08 V, -20 C, wcs
 | highest vcore with 0.5 mA pushed into vcore from no load within 1 us, vdda 3.0 to 3.6 V (project) | at most 3.05 | 3.031 | 3.035 | 3.04 | V | schematic | met |
 | least phase margin of the sink loop with 0.1 and 0.5 mA pushed into vcore, pass device off and on, vdda 3.3 and 3.6 V (project) | at least 45 | 82.12 | 85.47 | 88.62 | deg | schematic | met |
 | vcore with 0.5 mA pushed into vcore at DC, vdda 3.6 V (project) | at most 3.05 | 3.021 | 3.021 | 3.022 | V | schematic | met |
-| worst \|VGS\|, \|VGD\| or \|VDS\| of any regulator device while vdda comes up in 1 us with the references at 0 V and the references follow 6 us later (project) | at most 3.3 | 2.998 | 3.021 | 3.152 | V | schematic | met |
+| worst \|VGS\|, \|VGD\| or \|VDS\| of any regulator device while vdda comes up in 1 us with the references at 0 V and the references follow 6 us later (project) | at most 3.3 | 2.996 | 3.021 | 3.219 | V | schematic | met |
 | droop of vcore at a full-scale code change (project) | at most 100 | 60.35 | 77.93 | 80.73 | mV | schematic with extracted matrix | met |
 | what is left of the vcore droop 50 ns after the code edge (project) | at most 10 | 5.276 | 25.48 | 25.48 | mV | schematic with extracted matrix | missed, listed as pending |
 | deepest dip of any level shifter node below vss (project) | at most 200 | 69.73 | 69.73 to 69.91 | 88.8 | mV | schematic | met |

@@ -2,26 +2,28 @@
 
 These are the records of single runs behind the README's figures. Each names its commit, its command and what it ran. The front page quotes only the clean-clone CI run.
 
-## Clean-clone CI run at 6430ad0
+## Clean-clone CI runs at 6430ad0 and 6810b7c
 
-`.ci/run` ran in a fresh clone of commit 6430ad0 in a new folder with an empty HOME on 2026-12-25, and exited 0 after 15 min 59 s on 8 cores. scripts/bench_times.py printed, for each bench, the number of runs, the sum of their wall-clock times, the slowest run and when the bench's first run started:
+`.ci/run` ran in a fresh clone of commit 6810b7c in a new folder with an empty HOME on 2026-12-25, and exited 0 after 15 min 15 s on 8 cores. scripts/bench_times.py printed, for each bench, the number of runs, the sum of their wall-clock times, the slowest run and when the bench's first run started:
 
 | Bench | Runs | Sum | Slowest | Corner of the slowest |
 |---|---|---|---|---|
-| mid | 60 | 20.1 min | 0.4 min | fast_hot, one sample |
-| walk | 3 | 17.0 min | 5.9 min | fast_hot |
-| step | 3 | 8.7 min | 3.0 min | typical |
-| supply_order | 3 | 8.3 min | 3.0 min | slow_cold |
-| level_shifter | 9 | 6.5 min | 0.8 min | typical, vdda 3.3 V |
-| switches | 1 | 5.5 min | 5.5 min | fast_hot |
-| model | 30 | 4.9 min | 0.2 min | typical, one sample |
-| noise | 3 | 4.0 min | 1.6 min | typical |
-| agreement | 1 | 2.8 min | 2.8 min | typical |
-| regulator_steps | 3 | 1.1 min | 0.4 min | typical |
-| flow | 1 | 1.0 min | 1.0 min | no corner |
-| regulator, regulator_vdda_first, startup, tgate, loop, logic | 19 | 1.5 min | 0.2 min | |
+| mid | 60 | 17.6 min | 0.4 min | slow_cold, one sample |
+| walk | 3 | 15.3 min | 5.3 min | fast_hot |
+| supply_order | 3 | 9.1 min | 3.1 min | slow_cold |
+| step | 3 | 7.9 min | 2.7 min | slow_cold |
+| level_shifter | 9 | 6.5 min | 0.8 min | slow_cold, vdda 3.0 V |
+| switches | 1 | 5.6 min | 5.6 min | fast_hot |
+| model | 30 | 4.3 min | 0.2 min | typical, one sample |
+| noise | 3 | 3.8 min | 1.5 min | typical |
+| agreement | 1 | 3.0 min | 3.0 min | typical |
+| regulator_steps | 3 | 1.2 min | 0.4 min | typical |
+| flow | 1 | 0.9 min | 0.9 min | no corner |
+| regulator, regulator_vdda_first, startup, loop, tgate, logic | 19 | 1.5 min | 0.2 min | |
 
-The 136 sign-off runs took 81.5 min together. The fault reruns (double_shunt 3.8 min over 30 runs, regulator_divider 0.5 min, miller_cap_tenth 0.1 min, swap_row_outputs under 0.1 min) and the matrix configuration (2.3 min over 33 runs) bring all 206 runs to 88.3 min, against 206 min of deck runs at 67ddf81 and 221 min at b8911c3. Nothing was dropped. The saving comes from KLU in mid, walk, step, switches and supply_order, from the step's code edges at 50 and 250 ns behind the walk's start-up edges, and from a single operating point in the noise bench. Before each change went in, the old and new decks ran side by side in two copies of one tree with the same circuits (signoff sim, one corner each), and every figure agreed to its printed digits. For example, error_lsb of mid agreed to 1e-6 LSB on six samples, the step settled in 38.478 and 36.899 ns in both, and the walk's 22 codes agreed to 1 uV. A start now counts from the creation of a run's log, because signoff can write a deck before a core is free for it.
+The 136 sign-off runs took 77.0 min together. The fault reruns (double_shunt 3.6 min over 30 runs, regulator_divider 0.4 min, miller_cap_tenth 0.1 min, swap_row_outputs under 0.1 min) and the matrix configuration (2.2 min over 33 runs) bring all 206 runs to 83.4 min, against 206 min of deck runs at 67ddf81 and 221 min at b8911c3. Nothing was dropped. The saving comes from KLU in mid, walk, step, switches and supply_order, from the step's code edges at 50 and 250 ns behind the walk's start-up edges, and from a single operating point in the noise bench. Before each change went in, the old and new decks ran side by side in two copies of one tree with the same circuits (signoff sim, one corner each), and every figure agreed to its printed digits. For example, error_lsb of mid agreed to 1e-6 LSB on six samples, the step settled in 38.478 and 36.899 ns in both, and the walk's 22 codes agreed to 1 uV. A start now counts from the creation of a run's log, because signoff can write a deck before a core is free for it.
+
+The run at 6430ad0, the commit before, took 15 min 59 s with 88.3 min over all 206 runs. Its rows gave the same figures except regulator_vdda_first, whose load was then 220 kOhm (3.152 V at fast_hot against 3.219 V with 100 kOhm).
 
 ## Crossings on the core rail
 
