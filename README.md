@@ -96,9 +96,9 @@ Three parts hold the rail through load steps:
 | droop of vcore at a full-scale code change | at most 100 mV | 80.7 mV | fast_hot |
 | droop left 50 ns after the code edge | at most 10 mV | 25.5 mV | typical, missed (5.3 mV at slow_cold, 24.5 mV at fast_hot) |
 
-The regulator bench (benches/regulator.sp) sweeps vdda and the load itself at every corner and takes the loop at each supply and load. The regulator_steps bench runs the regulator alone with the core as a bench current load through power-down exit and entry at vdda 3.0, 3.3 and 3.6 V, pushes 0.5 mA into vcore, and takes the sink loop. The regulator_vdda_first bench ramps vdda in 1 us with the references at 0 V, holds 5 us, then ramps the references in 1 us, and judges every regulator device over the whole run from its expanded netlist. There vcore peaked at 3.02 V after the references rose at every corner of the CI run. The step bench prints the droop of vcore at the code edges, and supply_order judges every regulator device with vdda up and the references down inside the DAC.
+Every figure in the table comes from the CI run above. The regulator rows simulate the regulator's schematic alone, and the two droop rows and the supply_order row the whole DAC with the extracted matrix. The regulator bench (benches/regulator.sp) sweeps vdda and the load itself at every corner and takes the loop at each supply and load. The regulator_steps bench runs the regulator alone with the core as a bench current load through power-down exit and entry at vdda 3.0, 3.3 and 3.6 V, pushes 0.5 mA into vcore, and takes the sink loop. The regulator_vdda_first bench ramps vdda in 1 us with the references at 0 V, holds 5 us, then ramps the references in 1 us, and judges every regulator device over the whole run from its expanded netlist. There vcore peaked at 3.02 V after the references rose at every corner of the CI run. The step bench prints the droop of vcore at the code edges, and supply_order judges every regulator device with vdda up and the references down inside the DAC.
 
-The sink loop crosses over near 1.9 MHz and rings less than 0.02 mV peak to peak 5 us after the push. The main loop's crossover at full load and vdda 3.3 V is 2.2 MHz at typical, below the 8 MHz of the plan, and the recovery row is missed because the error amplifier runs on about 1 uA inside the regulator's 20 uA budget (doc/failures.md). In supply_order the references go down for 0.8 us with vdda up, and vcore is then still on its way down, so the floor itself is judged by the regulator bench. The planted fault regulator_divider draws the top divider segment three times as long, so vcore regulates near 3.34 V. In the CI run above the fault lifted vcore to 3.34 V at every corner, and the row regulator_vcore_high caught it.
+The sink loop crosses over at 1.8 to 2.1 MHz and rings less than 0.02 mV peak to peak 5 us after the push. The main loop's crossover at full load and vdda 3.3 V is 2.2 MHz at typical, below the 8 MHz of the plan, and the recovery row is missed because the error amplifier runs on about 1 uA inside the regulator's 20 uA budget (doc/failures.md). In supply_order the references go down for 0.8 us with vdda up, and vcore is then still on its way down, so the floor itself is judged by the regulator bench. The planted fault regulator_divider draws the top divider segment three times as long, so vcore regulates near 3.34 V. In the CI run above the fault lifted vcore to 3.34 V at every corner, and the row regulator_vcore_high caught it.
 
 The regulator's device area, printed from its netlist by ovarsmeas.area in the regulator_vdda_first bench, is 22,364 um2: 720 um2 of MOS gates, 20,456 um2 of capacitors (xdecap 13,200 um2, xlag_c 4,000 um2, xpass_c 2,601 um2) and 1,188 um2 of rppd. This is about 2.8 times the drawn matrix. A step-bench study with a smaller xdecap (doc/verification.md) put the droop at 91 mV at fast_hot with 880u/10u (8,800 um2, about 41 pF) and at the 100 mV bound near 670u/10u. No row gates area, and the capacitor will be sized before the regulator is drawn.
 
