@@ -2,7 +2,7 @@
 
 Ovars is an 8-bit voltage DAC hard IP on IHP SG13G2 for the ambient-light cancellation loop of a wearable PPG receiver. A code taken on the rising clock edge selects one of 256 taps of an X-Y addressed Kelvin divider between Vref- (0.3 V) and Vref+ (1.3 V), and a two-stage Miller buffer drives the tap into 2 pF. The LSB is 3.90625 mV and a full-scale step must settle to 1.95 mV within 80 ns at 10 MS/s.
 
-The divider has 16 coarse rppd shunts in series and, across each shunt, a string of 16 fine rppd units. The shunts set the coarse nodes, so the fine units carry only a sixteenth of the row voltage and the worst tap resistance stays low. Row and column transmission gates in sg13_hv MOS select the tap, 32 level shifters turn the 1.2 V one-hot lines into enables on the core rail, and a beta-multiplier biases the buffer. Every analog block runs from vcore, a 2.9 to 3.05 V rail that ovars_regulator makes from vdda, so no hv device sees more than its rated 3.3 V.
+The divider has 16 coarse rppd shunts in series and, across each shunt, a string of 16 fine rppd units. The shunts set the coarse nodes, so the fine units carry only a sixteenth of the row voltage and the worst tap resistance stays low. Row and column transmission gates in sg13_hv MOS select the tap, 32 level shifters turn the 1.2 V one-hot lines into enables on the core rail, and a beta-multiplier biases the buffer. Every analog block runs from vcore, a 2.9 to 3.05 V rail that ovars_regulator makes from vdda, so no hv device sees more than its rated 3.3 V while vdda rises from 0 V in 1 us or longer.
 
 ```
  d[7:0] clk rst_n (1.2 V)
@@ -104,7 +104,7 @@ The regulator's device area, printed from its netlist by ovarsmeas.area in the r
 
 ## Device ratings
 
-The kit's process specification rates |VGS| at 3.3 V for HV-NMOS with L of at least 0.6 um and HV-PMOS with L of at least 0.5 um. Every hv device is drawn at those lengths or longer, and only the regulator's own devices see vdda. The switches bench runs the whole DAC through a full-scale step up and down at fast_hot with the time step held to 10 ps for 6 ns after each code edge. Its measurement (ovarsmeas/devices.py) reads the expanded netlist of the run itself, so every hv device of ovars_dac is judged, names the worst device in the bench log, and refuses a run in which the output did not step.
+The kit's process specification rates |VGS| at 3.3 V for HV-NMOS with L of at least 0.6 um and HV-PMOS with L of at least 0.5 um. Every hv device is drawn at those lengths or longer, and only the regulator's own devices see vdda. A faster vdda ramp takes regulator devices above 3.3 V, and a 100 ns ramp fails. The switches bench runs the whole DAC through a full-scale step up and down at fast_hot with the time step held to 10 ps for 6 ns after each code edge. Its measurement (ovarsmeas/devices.py) reads the expanded netlist of the run itself, so every hv device of ovars_dac is judged, names the worst device in the bench log, and refuses a run in which the output did not step.
 
 | Project row | Bound | Worst | Device or line |
 |---|---|---|---|
@@ -155,6 +155,7 @@ rtl/ovars_logic.sv registers the decoded one-hot lines, so each line comes strai
 | Condition | Range |
 |---|---|
 | vdda | 3.0 to 3.6 V |
+| vdda rise from 0 V | 1 us or longer |
 | vddl | 1.08 to 1.32 V |
 | vrefp, vrefn | 1.3 V and 0.3 V from the bench, through 10 ohm |
 | temperature | -20 to 85 C |

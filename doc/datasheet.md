@@ -23,11 +23,12 @@ The output for code k is out = vrefn + k (vrefp - vrefn) / 256. After rst_n is r
 
 Every analog block runs from vcore, a rail of 2.9 to 3.05 V that an on-chip regulator makes from vdda with vrefp as its reference (vcore is about 2.3 times vrefp). No device behind the rail sees more than vcore, and at vdda of 3.0 V the regulator runs in dropout, about 50 mV below vdda. While vrefp is low, vcore holds a floor of about 0.6 V.
 
-Power up in this order: vdda, with the references together with it or after it, and vddl at any time after vdda. Every switch enable stays open while vddl is at 0 V, and raising vddl with rst_n low selects code 0. The references must not be applied while vdda is at 0 V, because the switch PMOS then conduct and draw current from Vref+ through their wells. Power down in the reverse order: the references go down with or before vdda.
+Power up in this order: vdda, rising from 0 V in 1 us or longer, with the references together with it or after it, and vddl at any time after vdda. Every switch enable stays open while vddl is at 0 V, and raising vddl with rst_n low selects code 0. The references must not be applied while vdda is at 0 V, because the switch PMOS then conduct and draw current from Vref+ through their wells. Power down in the reverse order: the references go down with or before vdda.
 
 | Condition | Min | Typical | Max |
 |---|---|---|---|
 | vdda | 3.0 V | 3.3 V | 3.6 V |
+| vdda rise time from 0 V | 1 us | | |
 | vddl | 1.08 V | 1.2 V | 1.32 V |
 | temperature | -20 C | 27 C | 85 C |
 | load | | 2 pF | |
