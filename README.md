@@ -104,7 +104,7 @@ The regulator's device area, printed from its netlist by ovarsmeas.area in the r
 
 ## Device ratings
 
-The kit's process specification rates |VGS| at 3.3 V for HV-NMOS with L of at least 0.6 um and HV-PMOS with L of at least 0.5 um. Every hv device is drawn at those lengths or longer, and only the regulator's own devices see vdda. A faster vdda ramp takes regulator devices above 3.3 V, and a 100 ns ramp fails. The switches bench runs the whole DAC through a full-scale step up and down at fast_hot with the time step held to 10 ps for 6 ns after each code edge. Its measurement (ovarsmeas/devices.py) reads the expanded netlist of the run itself, so every hv device of ovars_dac is judged, names the worst device in the bench log, and refuses a run in which the output did not step.
+The kit's process specification rates |VGS| at 3.3 V for HV-NMOS with L of at least 0.6 um and HV-PMOS with L of at least 0.5 um. Every hv device is drawn at those lengths or longer, and only the regulator's own devices see vdda. The ratings hold for vdda rising from 0 V in 1 us or longer, the ramp of the startup and regulator_vdda_first benches (schematic, the CI run above). A faster vdda ramp takes regulator devices above 3.3 V, and a 100 ns ramp fails. The 100 ns case was seen in a schematic transient of ovars_core outside the project's benches, and no bench runs a ramp faster than 1 us. The switches bench runs the whole DAC through a full-scale step up and down at fast_hot with the time step held to 10 ps for 6 ns after each code edge. Its measurement (ovarsmeas/devices.py) reads the expanded netlist of the run itself, so every hv device of ovars_dac is judged, names the worst device in the bench log, and refuses a run in which the output did not step.
 
 | Project row | Bound | Worst | Device or line |
 |---|---|---|---|
